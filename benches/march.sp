@@ -42,6 +42,7 @@ XDUT clk rst_n ce we a5 a4 a3 a2 a1 a0 din dout cal_done vdd_slice 0 slice
 XFDO q_dout clkn dout por vddb 0 sg13g2_dfrbpq_1
 
 .save v(clk) v(rst_n) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.sae) v(cal_done)
++ v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3)
 .tran 10p {tstop} 0 100p
 
 .control
@@ -51,7 +52,15 @@ run
 let dl = v(xdut.dl)
 let dlb = v(xdut.dlb)
 let sae = v(xdut.sae)
-wrdata march.wave clk rst_n dout dl dlb sae cal_done
+let bl0 = v(xdut.bl0)
+let blb0 = v(xdut.blb0)
+let bl1 = v(xdut.bl1)
+let blb1 = v(xdut.blb1)
+let bl2 = v(xdut.bl2)
+let blb2 = v(xdut.blb2)
+let bl3 = v(xdut.bl3)
+let blb3 = v(xdut.blb3)
+wrdata march.wave clk rst_n dout dl dlb sae cal_done bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 .endc
 
 .end

@@ -12,22 +12,42 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sahrix import measure, ngspice
-from sahrix.bisection import BisectionError, SimulationError, find_offset, read_results
+from sahrix.bisection import BisectionError, SimulationError, find_offset_from, read_results
 
 #-------------------------------------------------------------------------------
 # Search and timing
 #-------------------------------------------------------------------------------
 
-BRACKET_MV    = 40.0
 RESOLUTION_MV = 0.5
 MAX_STEPS     = 10
 DECIDE_MV     = 1.0
-PERIOD_NS     = 5.0
-FIRST_NS      = 2.5
-READ_CYCLES   = 2
 CAL_CYCLES    = 6
 RELEASE_NS    = 1.0
 CODES         = {(0, 0): 0, (0, 1): 1, (1, 0): 2}
+
+# cycle timing
+# A read needs no settling read before it, but its CLK edge waits 4 ns past the supply ramp
+# for the ladder taps. With the edge at 2.5 ns, one read put the calibrated trip point of three
+# ss_cold samples 0.40 to 0.42 mV (at SAE) short of the tap's shift, while at 5 ns it matched the
+# read after a settling read within 0.1 mV.
+PERIOD_NS     = 5.0
+FIRST_NS      = 5.0
+READ_CYCLES   = 1
+DECIDE_CYCLES = 2
+
+# search steps
+# Both steps sit just under a power of two times the resolution, so the halving after the
+# bracket ends one read earlier than with a round step.
+UNCAL_STEP_MV = 7.5
+UNCAL_WIDEN   = 2
+CAL_STEP_MV   = 0.95
+CAL_WIDEN     = 4
+
+# trip-point shift of a raised gate
+# Source differential in mV by code (0 VSS, 1 VF, 2 VC), from the offset bench on three samples
+# each at ss_cold and tt: VF 5.0 to 5.3, VC 10.3 to 11.3. The left gate moves the trip point up,
+# the right one down. The calibrated search starts from the shifted uncalibrated trip point.
+TAP_SHIFT_MV  = (0.0, 5.2, 10.8)
 
 #-------------------------------------------------------------------------------
 # Bench around the core
@@ -97,6 +117,18 @@ def column_load():
     return "\n".join(lines) + "\n"
 
 
+def data_line_load(slice_path=ROOT / "cells" / "slice.sp"):
+    """The slice's data-line wire estimate, outside the core, on DL and DLB."""
+    text = Path(slice_path).read_text()
+    lines = []
+    for name, node in (("XCDL", "dl"), ("XCDLB", "dlb")):
+        wire = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+cparasitic\s+(c=\S+)", text)
+        if len(wire) != 1:
+            raise SimulationError(f"{Path(slice_path).name} has no single data-line wire load {name}")
+        lines.append(f"{name} {node} 0 cparasitic {wire[0]}")
+    return "\n".join(lines) + "\n"
+
+
 def side_pwl(dv_by_cycle, side):
     """Source voltages for each cycle; they change 0.5 ns after CLK falls, inside the precharge."""
     points = ["0", "{vdd-%g}" % (lowered(dv_by_cycle[0], side) / 1000)]
@@ -109,6 +141,12 @@ def side_pwl(dv_by_cycle, side):
 
 def lowered(dv_mv, side):
     return max(0.0, -dv_mv) if side == "bl" else max(0.0, dv_mv)
+
+
+def predicted_trip_point(uncal_mv, code):
+    """Source differential (mV) where the latch should flip at a gate code, from its trip point at 00."""
+    left, right = code
+    return uncal_mv + TAP_SHIFT_MV[left] - TAP_SHIFT_MV[right]
 
 
 def at_trip_point(reads, threshold):
@@ -137,16 +175,12 @@ class Bench:
             self.vdd = float(environ["SIGNOFF_VDD"])
         except KeyError as error:
             raise SimulationError(f"environment variable {error} is not set") from None
-        cells = self.netlist.read_text()
-        self.core = "" if re.search(r"(?im)^\.subckt\s+core\b", cells) else self.core_definition()
+        # The core must come from the netlist, extracted once drawn, never from cells/core.sp.
+        if not re.search(r"(?im)^\.subckt\s+core\b", self.netlist.read_text()):
+            raise SimulationError(f"{self.netlist} holds no .subckt core: list core in the bench's cells")
         self.cosim = self.cosim_definition()
-        self.column = column_load()
+        self.column = column_load() + data_line_load()
         self.runs = 0
-
-    @staticmethod
-    def core_definition():
-        text = (ROOT / "cells" / "core.sp").read_text()
-        return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
 
     def cosim_definition(self):
         image = ROOT / "build" / "rtl" / "cal_ctrl_cosim.vvp"
@@ -166,7 +200,7 @@ class Bench:
                              column=self.column, bl_pwl=side_pwl(dv_by_cycle, "bl"),
                              blb_pwl=side_pwl(dv_by_cycle, "blb"))
         return "\n".join([f"Sahrix offset bench: {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                          self.core, self.cosim, bench, drive, f".tran 10p {stop_ns}n 0 20p uic",
+                          self.cosim, bench, drive, f".tran 10p {stop_ns}n 0 20p uic",
                           ".control", "run", *measures, ".endc", ".end", ""])
 
     def simulate(self, title, dv_by_cycle, drive, stop_ns, measures, names):
@@ -183,7 +217,7 @@ class Bench:
     #---------------------------------------------------------------------------
 
     def read(self, dv_mv, code):
-        """One read at dv_mv after a settling read at the same input: (DOUT is 1, V(DL)-V(DLB) at SAE in mV)."""
+        """A read at dv_mv, the last of READ_CYCLES at that input: (DOUT is 1, V(DL)-V(DLB) at SAE in mV)."""
         stop = FIRST_NS + READ_CYCLES * PERIOD_NS
         edge = FIRST_NS + (READ_CYCLES - 1) * PERIOD_NS
         # SAE can glitch while the supplies ramp, so its edge is searched from the last cycle on.
@@ -195,7 +229,7 @@ class Bench:
                                ["dout_end", "dv_sae"])
         return values["dout_end"] > self.vdd / 2, 1000 * values["dv_sae"]
 
-    def trip_point(self, code):
+    def trip_point(self, code, start_mv=0.0, step_mv=UNCAL_STEP_MV, max_widenings=UNCAL_WIDEN):
         """(source differential, differential at SAE) in mV where the decision flips, at a fixed gate code."""
         reads = {}
 
@@ -203,11 +237,11 @@ class Bench:
             reads[dv_mv] = self.read(dv_mv, code)
             return reads[dv_mv][0]
 
-        threshold = find_offset(decide, -BRACKET_MV, BRACKET_MV, RESOLUTION_MV, MAX_STEPS)
+        threshold, widenings = find_offset_from(decide, start_mv, step_mv, RESOLUTION_MV, MAX_STEPS, max_widenings)
+        if widenings:
+            print(f"offset: code {code[0]}{code[1]}: bracket from {start_mv:g} mV widened {widenings} times, "
+                  f"trip point at {threshold:g} mV", file=sys.stderr)
         return threshold, at_trip_point(reads, threshold)
-
-    def offset(self, code):
-        return self.trip_point(code)[1]
 
     def calibrate(self):
         """cal_ctrl in d_cosim, in the slice's phase, with equal inputs; returns the codes it left."""
@@ -229,12 +263,12 @@ class Bench:
 
         A read that never sets DOUT in its cycle counts as a whole period, so it fails the row.
         """
-        stop = FIRST_NS + READ_CYCLES * PERIOD_NS
-        edge = FIRST_NS + (READ_CYCLES - 1) * PERIOD_NS
+        stop = FIRST_NS + DECIDE_CYCLES * PERIOD_NS
+        edge = FIRST_NS + (DECIDE_CYCLES - 1) * PERIOD_NS
         self.runs += 1
         wave_name = f"run{self.runs:03d}.wave"
         measures = ["set wr_singlescale", "set wr_vecnames", f"wrdata {wave_name} v(clk) v(dout)"]
-        inputs = [threshold_mv - DECIDE_MV] * (READ_CYCLES - 1) + [threshold_mv + DECIDE_MV]
+        inputs = [threshold_mv - DECIDE_MV] * (DECIDE_CYCLES - 1) + [threshold_mv + DECIDE_MV]
         ngspice.run(self.deck("decision time", inputs, self.forced(*code), stop, measures), self.folder,
                     f"run{self.runs:03d}")
         wave = measure.read_wave(self.folder / wave_name, ("time", "clk", "dout"))
@@ -250,9 +284,9 @@ class Bench:
 def main():
     try:
         bench = Bench(os.environ)
-        uncal = bench.offset((0, 0))
+        plain, uncal = bench.trip_point((0, 0))
         code = bench.calibrate()
-        threshold, cal = bench.trip_point(code)
+        threshold, cal = bench.trip_point(code, predicted_trip_point(plain, code), CAL_STEP_MV, CAL_WIDEN)
         decide = bench.decision_time(threshold, code)
     except (OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
@@ -264,6 +298,7 @@ def main():
     print(f"code_left = {code[0]}")
     print(f"code_right = {code[1]}")
     print(f"decide_ns = {decide:.4f}")
+    print(f"runs = {bench.runs}")
     return 0
 
 

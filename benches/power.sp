@@ -41,7 +41,8 @@ XFA0 a0    clkn d_a0    por vddb 0 sg13g2_dfrbpq_1
 XDUT clk rst_n ce we a5 a4 a3 a2 a1 a0 din dout cal_done vdd_slice 0 slice
 XFDO q_dout clkn dout por vddb 0 sg13g2_dfrbpq_1
 
-.save v(clk) v(rst_n) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.sae) v(cal_done) i(vdds)
+.save v(clk) v(rst_n) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.sae) v(cal_done)
++ v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) i(vdds)
 .tran 10p {tstop} 0 100p
 
 .control
@@ -51,8 +52,16 @@ run
 let dl = v(xdut.dl)
 let dlb = v(xdut.dlb)
 let sae = v(xdut.sae)
+let bl0 = v(xdut.bl0)
+let blb0 = v(xdut.blb0)
+let bl1 = v(xdut.bl1)
+let blb1 = v(xdut.blb1)
+let bl2 = v(xdut.bl2)
+let blb2 = v(xdut.blb2)
+let bl3 = v(xdut.bl3)
+let blb3 = v(xdut.blb3)
 let i_vdd = -i(vdds)
-wrdata power.wave clk rst_n dout dl dlb sae cal_done i_vdd
+wrdata power.wave clk rst_n dout dl dlb sae cal_done bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 i_vdd
 .endc
 
 .end

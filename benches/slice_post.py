@@ -17,11 +17,15 @@ FIGURES = {
         ("bit_errors", lambda wave, pattern, vdd: f"{measure.bit_errors(wave, pattern, vdd)}"),
         ("access_ns",  lambda wave, pattern, vdd: f"{measure.access_ns(wave, pattern, vdd):.4f}"),
         ("dv_sae_mv",  lambda wave, pattern, vdd: f"{measure.dv_sae_mv(wave, pattern, vdd):.2f}"),
+        ("dv_sae_max_mv", lambda wave, pattern, vdd: f"{measure.dv_sae_max_mv(wave, pattern, vdd):.2f}"),
+        ("bl_swing_mv", lambda wave, pattern, vdd: f"{measure.bitline_swing_mv(wave, pattern, vdd):.1f}"),
         ("cal_clocks", lambda wave, pattern, vdd: f"{measure.cal_clocks(wave, pattern, vdd)}"),
     ]),
     "power": (measure.POWER_COLUMNS, [
         ("iavg_ua",    lambda wave, pattern, vdd: f"{measure.iavg_ua(wave, pattern):.3f}"),
         ("bit_errors", lambda wave, pattern, vdd: f"{measure.bit_errors(wave, pattern, vdd)}"),
+        ("read_energy_fj",  lambda wave, pattern, vdd: f"{measure.access_energy_fj(wave, pattern, vdd, 'read'):.1f}"),
+        ("write_energy_fj", lambda wave, pattern, vdd: f"{measure.access_energy_fj(wave, pattern, vdd, 'write'):.1f}"),
     ]),
 }
 

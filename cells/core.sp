@@ -19,12 +19,6 @@ XPC0 BL0 BLB0 PRE_N VDD precharge
 XPCD DL DLB PRE_N VDD precharge
 XMUX BL3 BL2 BL1 BL0 BLB3 BLB2 BLB1 BLB0 DL DLB A0 A1 CSEL_EN VDD VSS colmux
 
-* data-line wire, estimated
-* About 20 um of Metal2 each (across four 2.6 um columns to the mux, then to the
-* write driver and the sense amplifier) at 0.2 fF/um.
-XCDL  DL  VSS cparasitic c=4f
-XCDLB DLB VSS cparasitic c=4f
-
 * sense amplifier and its gate bias
 XSA  DL DLB SAE VGL VGR DOUT VDD VSS sa
 XLAD SELL1 SELL0 SELR1 SELR0 VGL VGR VDD VSS ladder

@@ -38,30 +38,30 @@ XNDENC   DEN_K  VDD    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad
 XPDENA   DENN   ACT    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPDENB   DENN   VDD    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPDENC   DENN   VDD    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNDEN    DWLEN  DENN   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNDEN    DWLEN  DENN   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPDEN    DWLEN  DENN   VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ as the WLEN driver
 XNDENL   VSS    DWLEN  VSS    VSS  sg13_lv_nmos w=8.4u l=0.13u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u  $ seven more predecoder NAND3 inputs
-XPDENL   VDD    DWLEN  VDD    VDD  sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XPDENL   VDD    DWLEN  VDD    VDD  sg13_lv_pmos w=8.4u l=0.13u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u
 
 * dummy predecoder, a copy of one rowdec predecoder and its line
 XNDPDA   DPDN   DWLEN  DPD_M  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the rowdec predecoder NAND3
 XNDPDB   DPD_M  VDD    DPD_K  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNDPDC   DPD_K  VDD    VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPDPDA   DPDN   DWLEN  VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPDPDA   DPDN   DWLEN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPDPDB   DPDN   VDD    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDPDC   DPDN   VDD    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNDPD    DPRE   DPDN   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNDPD    DPRE   DPDN   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPDPD    DPRE   DPDN   VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ as the predecoder inverter
 XNDPDL   VSS    DPRE   VSS    VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ three more row NAND2 inputs
-XPDPDL   VDD    DPRE   VDD    VDD  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XCDP     DPRE   VSS    cparasitic c=9f
+XPDPDL   VDD    DPRE   VDD    VDD  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XCDP     DPRE   VSS    cparasitic c=14f
 
 * dummy row gate and wordline driver
 XNDRWA   DRWN   DPRE   DRW_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as the row NAND2
 XNDRWB   DRW_M  VDD    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XPDRWA   DRWN   DPRE   VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPDRWB   DRWN   VDD    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNDWL    DWL    DRWN   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPDRWA   DRWN   DPRE   VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPDRWB   DRWN   VDD    VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNDWL    DWL    DRWN   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPDWL    DWL    DRWN   VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the wordline driver
 
 * dummy wordline load: eight pass-gate gates and wire
@@ -71,52 +71,55 @@ XDL2     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p 
 XDL3     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 XDL4     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 XDL5     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
-XDL6     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
-XDL7     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 XCDW     DWL    VSS    cparasitic c=2.91f
 
-* SAE delay chain
-* Four stages of 49 ps at tt and 70 ps at ss_cold. The read budget needs one stage at every
-* corner, but its window leaves out the SAE gate; the four stay until the model agrees
-* with the march (about 250 to 450 mV at SAE over the corners).
-XNSD1    SD1    DWL    VSS    VSS  sg13_lv_nmos w=0.2u l=0.2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u  $ L 0.2u: slower, smaller stages
-XPSD1    SD1    DWL    VDD    VDD  sg13_lv_pmos w=0.4u l=0.2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XNSD2    SD2    SD1    VSS    VSS  sg13_lv_nmos w=0.2u l=0.2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XPSD2    SD2    SD1    VDD    VDD  sg13_lv_pmos w=0.4u l=0.2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XNSD3    SD3    SD2    VSS    VSS  sg13_lv_nmos w=0.2u l=0.2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XPSD3    SD3    SD2    VDD    VDD  sg13_lv_pmos w=0.4u l=0.2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XNSD4    SAED   SD3    VSS    VSS  sg13_lv_nmos w=0.2u l=0.2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XPSD4    SAED   SD3    VDD    VDD  sg13_lv_pmos w=0.4u l=0.2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* read enable, CLK high in a read or a calibration read
+XNRDA    RDEN   WEF    VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNRDB    RDEN   CLKB   VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPRDA    RDE_M  WEF    VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPRDB    RDEN   CLKB   RDE_M  VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* SAE, reads and calibration reads only, ends with CLK
-XNSAEA   SAEN   SAED   SAE_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNSAEB   SAE_M  WEFB   SAE_K  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNSAEC   SAE_K  CLKI   VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XPSAEA   SAEN   SAED   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPSAEB   SAEN   WEFB   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPSAEC   SAEN   CLKI   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNSAE    SAE    SAEN   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSAE    SAE    SAEN   VDD    VDD  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ footer 2u and the output gating
+* SAE from the dummy wordline, ends with CLK
+* NAND2 rather than NAND3, and the wide SAE inverter: the dummy wordline to SAE is the
+* whole bitline development window, 70 to 90 mV at the weakest corner.
+XNSAEA   SAEN   DWL    SAE_M  VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNSAEB   SAE_M  RDEN   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPSAEA   SAEN   DWL    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPSAEB   SAEN   RDEN   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNSAE    SAE    SAEN   VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPSAE    SAE    SAEN   VDD    VDD  sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ footer 2u and the output gating
 XNSBI    SAEB   SAE    VSS    VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XPSBI    SAEB   SAE    VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* wordline enable, off at SAE and in calibration
+* wordline pulse end, reads only
+XNSTPA   STOPB  DWLEN  STP_M  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNSTPB   STP_M  WEFB   VSS    VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XPSTPA   STOPB  DWLEN  VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XPSTPB   STOPB  WEFB   VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* wordline enable, off in calibration
 XNWLEA   WLENN  ACT    WLE_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNWLEB   WLE_M  CALB   WLE_K  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNWLEC   WLE_K  SAEB   VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNWLEC   WLE_K  STOPB  VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XPWLEA   WLENN  ACT    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPWLEB   WLENN  CALB   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPWLEC   WLENN  SAEB   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNWLE    WLEN   WLENN  VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPWLEC   WLENN  STOPB  VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNWLE    WLEN   WLENN  VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPWLE    WLEN   WLENN  VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ WLEN: 8 predecoder NAND3s, 27 fF
 
-* column select enable, off at SAE
-XNCSEA   CSELN  ACT    CSE_M  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNCSEB   CSE_M  SAEB   VSS    VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* column select enable, off with SAE in a read
+* Taken from the dummy row gate, one stage ahead of the dummy wordline, so the mux is
+* off as the latch fires and the latch never pulls the selected bitline.
+XNRDI    RDB    RDEN   VSS    VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XPRDI    RDB    RDEN   VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNCSEA   CSELN  ACT    CSE_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNCSEB   CSE_M  DRWN   VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNCSEC   CSE_M  RDB    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XPCSEA   CSELN  ACT    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPCSEB   CSELN  SAEB   VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNCSE    CSEL_EN CSELN  VSS    VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XPCSE    CSEL_EN CSELN  VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ four column NAND3s
+XPCSEB   CSELN  DRWN   CSE_P  VDD  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCSEC   CSE_P  RDB    VDD    VDD  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNCSE    CSEL_EN CSELN  VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCSE    CSEL_EN CSELN  VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ four column NAND3s
 
 * write enable
 XNWENA   WENN   ACT    WEN_M  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u

@@ -36,6 +36,11 @@ XCOR BL3 BL2 BL1 BL0 BLB3 BLB2 BLB1 BLB0 DL DLB AL0 AL1 CSEL_EN PRE_N SAE
 + SELL1 SELL0 SELR1 SELR0 DOUT VDD VSS core
 XWD  DINL WEL WEN DL DLB VDD VSS wdrv
 
+* data-line wire from the core's edge to the write driver, estimated
+* About 10 um of Metal2 each at 0.2 fF/um. The wiring inside the core comes from its extraction.
+XCDL  DL  VSS cparasitic c=2f
+XCDLB DLB VSS cparasitic c=2f
+
 * calibration controller, RTL in d_cosim
 XCAL CLK RST_N DOUT CAL SELL1 SELL0 SELR1 SELR0 CAL_DONE VDD VSS cal_ctrl_cosim
 

@@ -12,18 +12,26 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "sahrix.limits.toml"
+LIMITS    = Path(__file__).resolve().parent.parent / "signoff" / "sahrix.limits.toml"
+CROSSINGS = Path(__file__).resolve().parent.parent / "benches" / "crossings.toml"
 MODELS  = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI    = "ihp-sg13g2/libs.tech/ngspice/osdi"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def load_corners(limits=LIMITS):
-    with open(limits, "rb") as handle:
-        table = tomllib.load(handle)
-    corners = {entry["name"]: entry for entry in table.get("corner", [])}
-    if not corners:
-        raise SystemExit(f"corner.py: no [[corner]] in {limits}")
+def load_corners(limits=LIMITS, crossings=CROSSINGS):
+    """The locked corners, then the crossing corners run outside CI."""
+    corners = {}
+    for path in (limits, crossings):
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        found = {entry["name"]: entry for entry in table.get("corner", [])}
+        if not found:
+            raise SystemExit(f"corner.py: no [[corner]] in {path}")
+        repeated = set(found) & set(corners)
+        if repeated:
+            raise SystemExit(f"corner.py: {path} repeats the corners {' '.join(sorted(repeated))}")
+        corners.update(found)
     return corners
 
 

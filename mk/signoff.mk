@@ -2,7 +2,7 @@
 # signoff.mk  Set-up, unit tests and the sign-off benches
 #-------------------------------------------------------------------------------
 
-PIP_PACKAGES := numpy pytest
+PIP_PACKAGES := numpy pytest gdstk
 CONFIG       := signoff/sahrix.toml
 BENCH        ?= march
 
@@ -30,7 +30,7 @@ march:
 # Whole sign-off run
 #-------------------------------------------------------------------------------
 
-signoff: deps rtl
+signoff: deps rtl layout
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 pending:

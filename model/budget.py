@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# budget.py  Read budget, SAE chain sizing and access time
+# budget.py  Read budget of the sense timer and access time
 #-------------------------------------------------------------------------------
 
 import argparse
@@ -16,7 +16,6 @@ from model.parameters import load_corner
 
 DV_FLOOR       = 0.060   # V, the specification's least differential at SAE
 UNSELECTED     = 15      # cells leaking onto the bitline beside the selected one
-MAX_STAGES     = 64
 FAILURE_TARGET = 1e-9    # per read
 
 
@@ -28,12 +27,12 @@ class BudgetError(ValueError):
 # Equations
 #-------------------------------------------------------------------------------
 
-def dV_SAE(corner, t_dev):
-    return corner.I_cell * t_dev / corner.C_sense
+def dV_SAE(corner):
+    return corner.I_cell * corner.t_window / corner.C_sense
 
 
-def V_droop(corner, t_dev):
-    return UNSELECTED * corner.I_leak * t_dev / corner.C_sense
+def V_droop(corner):
+    return UNSELECTED * corner.I_leak * corner.t_window / corner.C_sense
 
 
 def t_latch(corner, dV):
@@ -52,64 +51,61 @@ def k_cal(corner, failure):
     return margin / sigma_cal(corner)
 
 
-def dV_required(corner, t_dev, failure):
+def dV_required(corner, failure):
     return max(DV_FLOOR,
                k_cal(corner, failure) * sigma_cal(corner)
                + 3.0 * corner.sigma_noise
-               + V_droop(corner, t_dev))
+               + V_droop(corner))
 
 
-def read_failure(corner, dV, t_dev):
+def read_failure(corner, dV):
     """Probability that the trimmed offset outweighs dV less noise and droop."""
-    margin = dV - 3.0 * corner.sigma_noise - V_droop(corner, t_dev)
+    margin = dV - 3.0 * corner.sigma_noise - V_droop(corner)
     if margin <= 0:
         return 1.0
     return trim.tail_probability(margin, corner.sigma_uncal, corner.M, corner.N)
 
 
 #-------------------------------------------------------------------------------
-# SAE chain and access time
+# Access time
 #-------------------------------------------------------------------------------
-
-def chain_stages(corner, failure):
-    """Fewest SAE chain stages whose development window gives dV_required."""
-    for stages in range(1, MAX_STAGES + 1):
-        t_dev = stages * corner.t_stage
-        if dV_SAE(corner, t_dev) >= dV_required(corner, t_dev, failure):
-            return stages
-    raise BudgetError(f"{corner.name}: no chain of up to {MAX_STAGES} stages "
-                      "develops the required differential")
-
 
 @dataclass(frozen=True)
 class Access:
     corner:      str
-    stages:      int
     dV_SAE:      float
     dV_required: float
     t_WL:        float
-    t_dev:       float
+    t_window:    float
     t_latch:     float
     t_out:       float
     failure:     float
 
     @property
+    def margin(self):
+        return self.dV_SAE - self.dV_required
+
+    @property
     def t_access(self):
-        return self.t_WL + self.t_dev + self.t_latch + self.t_out
+        return self.t_WL + self.t_window + self.t_latch + self.t_out
 
 
-def access(corner, stages, failure):
-    t_dev = stages * corner.t_stage
-    dV = dV_SAE(corner, t_dev)
+def access(corner, failure):
+    dV = dV_SAE(corner)
     return Access(corner=corner.name,
-                  stages=stages,
                   dV_SAE=dV,
-                  dV_required=dV_required(corner, t_dev, failure),
+                  dV_required=dV_required(corner, failure),
                   t_WL=corner.t_WL,
-                  t_dev=t_dev,
+                  t_window=corner.t_window,
                   t_latch=t_latch(corner, dV),
                   t_out=corner.t_out,
-                  failure=read_failure(corner, dV, t_dev))
+                  failure=read_failure(corner, dV))
+
+
+def least_margin(results):
+    if not results:
+        raise BudgetError("no corner given")
+    return min(results, key=lambda result: result.margin)
 
 
 #-------------------------------------------------------------------------------
@@ -117,25 +113,26 @@ def access(corner, stages, failure):
 #-------------------------------------------------------------------------------
 
 def report(corners, failure):
-    needed = [chain_stages(corner, failure) for corner in corners]
-    stages = max(needed)
+    results = [access(corner, failure) for corner in corners]
+    worst = least_margin(results)
     lines = [
-        f"SAE chain: {stages} stages, the most that any corner given needs "
-        f"at a failure target of {failure:g} per read",
+        f"Sense timer read budget at a failure target of {failure:g} per read. "
+        "The uncalibrated offset sigma is a recorded value, not a run at each corner.",
         "",
-        f"{'corner':<10} {'needs':>5} {'sigma_cal':>9} {'dV_req':>7} {'dV_SAE':>7} "
-        f"{'t_WL':>6} {'t_dev':>6} {'t_latch':>7} {'t_out':>6} {'t_access':>8} {'P_fail':>8}",
-        f"{'':<10} {'':>5} {'mV':>9} {'mV':>7} {'mV':>7} "
-        f"{'ns':>6} {'ns':>6} {'ns':>7} {'ns':>6} {'ns':>8} {'':>8}",
+        f"{'corner':<10} {'sigma_cal':>9} {'dV_req':>7} {'dV_SAE':>7} {'margin':>7} "
+        f"{'t_WL':>6} {'t_window':>8} {'t_latch':>7} {'t_out':>6} {'t_access':>8} {'P_fail':>8}",
+        f"{'':<10} {'mV':>9} {'mV':>7} {'mV':>7} {'mV':>7} "
+        f"{'ns':>6} {'ns':>8} {'ns':>7} {'ns':>6} {'ns':>8} {'':>8}",
     ]
-    for corner, own in zip(corners, needed):
-        result = access(corner, stages, failure)
+    for corner, result in zip(corners, results):
         lines.append(
-            f"{corner.name:<10} {own:>5d} {sigma_cal(corner) * 1e3:>9.2f} "
+            f"{corner.name:<10} {sigma_cal(corner) * 1e3:>9.2f} "
             f"{result.dV_required * 1e3:>7.1f} {result.dV_SAE * 1e3:>7.1f} "
-            f"{result.t_WL * 1e9:>6.3f} {result.t_dev * 1e9:>6.3f} "
+            f"{result.margin * 1e3:>7.1f} "
+            f"{result.t_WL * 1e9:>6.3f} {result.t_window * 1e9:>8.3f} "
             f"{result.t_latch * 1e9:>7.3f} {result.t_out * 1e9:>6.3f} "
             f"{result.t_access * 1e9:>8.3f} {result.failure:>8.1e}")
+    lines += ["", f"least margin {worst.margin * 1e3:.1f} mV at {worst.corner}"]
     return "\n".join(lines)
 
 

@@ -18,7 +18,7 @@ SCHEMA = {
     "I_cell":      ("A",  "> 0",  "read current of the selected cell"),
     "I_leak":      ("A",  ">= 0", "leakage of one unselected cell on the same bitline"),
     "t_WL":        ("s",  "> 0",  "CLK edge to wordline high"),
-    "t_stage":     ("s",  "> 0",  "delay of one SAE chain stage"),
+    "t_window":    ("s",  "> 0",  "wordline high to SAE start, the sense timer's development window"),
     "tau":         ("s",  "> 0",  "latch regeneration time constant"),
     "t_latch0":    ("s",  ">= 0", "latch delay at a full-swing input"),
     "t_out":       ("s",  "> 0",  "latch decision to DOUT at 50 %"),
@@ -41,7 +41,7 @@ class Corner:
     I_cell:      float
     I_leak:      float
     t_WL:        float
-    t_stage:     float
+    t_window:    float
     tau:         float
     t_latch0:    float
     t_out:       float

@@ -47,7 +47,48 @@ def find_offset(decide, low_mv, high_mv, resolution_mv, max_steps):
     if not decision(decide, high_mv):
         raise BisectionError(f"latch decides 0 at the high end {high_mv:g} mV")
 
-    # halving
+    return halve(decide, low_mv, high_mv, resolution_mv, max_steps)
+
+
+def find_offset_from(decide, start_mv, step_mv, resolution_mv, max_steps, max_widenings):
+    """Input differential (mV) at which the latch decision flips, searched outward from a guess.
+
+    The first read at start_mv picks the side, and the bracket is start_mv and one step beyond it.
+    While the far end decides as start_mv did, the bracket moves out to that end and the step
+    doubles. Returns (threshold, widenings), where widenings counts the moves.
+    """
+    if not all(math.isfinite(value) for value in (start_mv, step_mv, resolution_mv)):
+        raise BisectionError("start, step and resolution must be finite")
+    if step_mv <= 0 or resolution_mv <= 0:
+        raise BisectionError("step and resolution must be positive")
+    for name, count in (("max_steps", max_steps), ("max_widenings", max_widenings)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            raise BisectionError(f"{name} must be a count")
+
+    # side of the guess
+    above = decision(decide, start_mv)
+    direction = -1.0 if above else 1.0
+
+    # bracket, widened a step at a time
+    inner = start_mv
+    widenings = 0
+    while True:
+        outer = inner + direction * step_mv
+        if decision(decide, outer) != above:
+            break
+        if widenings == max_widenings:
+            raise BisectionError(f"latch still decides {int(above)} at {outer:g} mV after "
+                                 f"{max_widenings} widenings from {start_mv:g} mV")
+        inner = outer
+        step_mv *= 2
+        widenings += 1
+
+    low_mv, high_mv = sorted((inner, outer))
+    return halve(decide, low_mv, high_mv, resolution_mv, max_steps), widenings
+
+
+def halve(decide, low_mv, high_mv, resolution_mv, max_steps):
+    """Halves a bracket that decides 0 at low_mv and 1 at high_mv down to resolution_mv."""
     steps = 0
     while high_mv - low_mv >= resolution_mv:
         if steps == max_steps:

@@ -21,7 +21,9 @@ CAL_FAIL_CLOCKS   = 99
 SAE_START         = 0.1     # fraction of VDD on SAE's rising edge where DL - DLB is taken
 WINDOW_TOLERANCE  = 1e-12   # s, rounding of the last time point in wrdata
 
-MARCH_COLUMNS = ("time", "clk", "rst_n", "dout", "dl", "dlb", "sae", "cal_done")
+BITLINES      = tuple(f"{side}{column}" for column in range(4) for side in ("bl", "blb"))
+SENSE_COLUMNS = ("time", "clk", "rst_n", "dout", "dl", "dlb", "sae", "cal_done")
+MARCH_COLUMNS = SENSE_COLUMNS + BITLINES
 POWER_COLUMNS = MARCH_COLUMNS + ("i_vdd",)
 
 
@@ -230,30 +232,72 @@ def cal_clocks(wave, pattern, vdd):
     return math.ceil((done - release) / pattern.period - 1e-6)
 
 
-def dv_sae_mv(wave, pattern, vdd):
-    """Least signed DL - DLB at the start of SAE's edge, reads after calibration."""
+def sensed_reads(wave, pattern, vdd):
+    """(cycle index, cycle, SAE start or None) of the data reads after calibration."""
     vdd = check_supply(vdd)
     reads = pattern.reads()
     if not reads:
         raise ValueError(f"pattern {pattern.name} holds no read")
-    failing = -1000.0 * vdd
-
     done = calibration_done(wave, vdd)
-    reads = [(index, cycle) for index, cycle in reads
-             if done is not None and pattern.edge(index) > done]
-    if not reads:
-        return failing
-
-    least = math.inf
+    if done is None:
+        return []
+    sensed = []
     for index, cycle in reads:
         start = pattern.edge(index)
+        if start <= done:
+            continue
         # Taken as SAE starts to rise: by mid-swing the latch already kicks back on DL and DLB.
         enable = first_crossing(wave, "sae", SAE_START * vdd, "rise", start, start + pattern.period)
+        sensed.append((index, cycle, enable))
+    return sensed
+
+
+def sense_differentials(wave, pattern, vdd):
+    """Signed DL - DLB in mV at each sensed read's SAE start; None where SAE never rose."""
+    values = []
+    for _, cycle, enable in sensed_reads(wave, pattern, vdd):
         if enable is None:
-            return failing
+            values.append(None)
+            continue
         sign = 1.0 if cycle.expect else -1.0
-        least = min(least, sign * 1000.0 * (wave.at("dl", enable) - wave.at("dlb", enable)))
-    return least
+        values.append(sign * 1000.0 * (wave.at("dl", enable) - wave.at("dlb", enable)))
+    return values
+
+
+def dv_sae_mv(wave, pattern, vdd):
+    """Least signed DL - DLB at the start of SAE's edge, reads after calibration."""
+    values = sense_differentials(wave, pattern, vdd)
+    if not values or None in values:
+        return -1000.0 * check_supply(vdd)
+    return min(values)
+
+
+def dv_sae_max_mv(wave, pattern, vdd):
+    """Largest signed DL - DLB at the start of SAE's edge, reads after calibration."""
+    values = sense_differentials(wave, pattern, vdd)
+    if not values or None in values:
+        raise WaveError("a read after calibration has no SAE edge")
+    return max(values)
+
+
+def bitline_swing_mv(wave, pattern, vdd):
+    """Largest fall of the selected, discharging bitline while CLK is high, reads after calibration.
+
+    A stored 1 holds the cell's BL node high, so BLB carries the read of a 1 and BL that of a 0.
+    """
+    vdd = check_supply(vdd)
+    sensed = sensed_reads(wave, pattern, vdd)
+    if not sensed:
+        raise WaveError("no read after calibration to take a bitline swing from")
+    largest = -math.inf
+    for index, cycle, _ in sensed:
+        line = f"{'blb' if cycle.expect else 'bl'}{cycle.address % 4}"
+        start = pattern.edge(index)
+        stop = start + pattern.period / 2
+        inside = (wave.time > start) & (wave.time < stop)
+        lowest = min([wave.at(line, start), wave.at(line, stop), *wave[line][inside]])
+        largest = max(largest, 1000.0 * (wave.at(line, start) - lowest))
+    return largest
 
 
 #-------------------------------------------------------------------------------
@@ -276,6 +320,36 @@ def iavg_ua(wave, pattern):
                              [np.interp(stop, time, current)]))
     charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
     return float(charge / (stop - start) * 1e6)
+
+
+def cycle_charge(wave, start, stop):
+    """Charge drawn from VDD between start and stop, trapezoidal on the run's time points."""
+    time = wave.time
+    if start < time[0] - WINDOW_TOLERANCE or stop > time[-1] + WINDOW_TOLERANCE:
+        raise WaveError(f"{start * 1e9:g} to {stop * 1e9:g} ns lies outside the simulated "
+                        f"{time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    current = wave["i_vdd"]
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside],
+                             [np.interp(stop, time, current)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def access_energy_fj(wave, pattern, vdd, op):
+    """VDD times the mean charge of the window's whole cycles of one kind (read or write), in fJ."""
+    vdd = check_supply(vdd)
+    if op not in ("read", "write"):
+        raise ValueError(f"op must be read or write, not {op!r}")
+    start, stop = pattern.window
+    charges = [cycle_charge(wave, pattern.edge(index), pattern.edge(index) + pattern.period)
+               for index, cycle in enumerate(pattern.cycles)
+               if cycle.op == op and pattern.edge(index) >= start - WINDOW_TOLERANCE
+               and pattern.edge(index) + pattern.period <= stop + WINDOW_TOLERANCE]
+    if not charges:
+        raise ValueError(f"pattern {pattern.name} holds no {op} cycle in its window")
+    return vdd * float(np.mean(charges)) * 1e15
 
 
 #-------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 import pytest
 
-from sahrix.bisection import BisectionError, SimulationError, find_offset, read_results
+from sahrix.bisection import BisectionError, SimulationError, find_offset, find_offset_from, read_results
 
 #-------------------------------------------------------------------------------
 # Offset search
@@ -69,6 +69,76 @@ def test_decision_that_is_not_a_bool_raises():
 def test_bad_arguments_raise(low, high, resolution, steps):
     with pytest.raises(BisectionError):
         find_offset(Latch(0.0), low, high, resolution, steps)
+
+
+#-------------------------------------------------------------------------------
+# Search from a guess
+#-------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_mv", [3.1, -3.1])
+def test_search_from_a_guess_inside_the_first_step(offset_mv):
+    latch = Latch(offset_mv)
+    found, widenings = find_offset_from(latch, 0.0, 7.5, 0.5, 10, 2)
+    assert abs(found - offset_mv) < 0.25
+    assert widenings == 0
+
+    # guess, one step, then 7.5 mV halved four times to 0.47 mV
+    assert latch.runs == 1 + 1 + 4
+
+
+@pytest.mark.parametrize("offset_mv, widenings", [(-30.0, 2), (30.0, 2), (-9.0, 1), (9.0, 1)])
+def test_bracket_widens_both_ways(offset_mv, widenings):
+    latch = Latch(offset_mv)
+    found, count = find_offset_from(latch, 0.0, 7.5, 0.5, 10, 2)
+    assert abs(found - offset_mv) < 0.25
+    assert count == widenings
+
+    # ends at 7.5, 22.5 and 52.5 mV; the last bracket is 7.5 mV times 2**widenings
+    assert latch.runs == 1 + 1 + widenings + 4 + widenings
+
+
+def test_search_from_an_offset_guess():
+    latch = Latch(-4.2)
+    found, widenings = find_offset_from(latch, -9.4, 0.95, 0.5, 10, 4)
+    assert abs(found + 4.2) < 0.25
+    assert widenings == 2
+    assert latch.runs == 1 + 3 + 3
+
+
+def test_trip_point_on_the_guess():
+    found, widenings = find_offset_from(Latch(2.0), 2.0, 0.95, 0.5, 10, 4)
+    assert abs(found - 2.0) < 0.25
+    assert widenings == 0
+
+
+@pytest.mark.parametrize("offset_mv, side", [(60.0, "decides 0"), (-60.0, "decides 1")])
+def test_widening_stops_at_its_count(offset_mv, side):
+    with pytest.raises(BisectionError, match=f"{side} at .* after 2 widenings"):
+        find_offset_from(Latch(offset_mv), 0.0, 7.5, 0.5, 10, 2)
+
+
+def test_search_from_a_guess_with_a_reversed_latch_raises():
+    with pytest.raises(BisectionError):
+        find_offset_from(lambda dv_mv: dv_mv < 3.0, 0.0, 7.5, 0.5, 10, 2)
+
+
+def test_search_from_a_guess_with_a_garbled_decision_raises():
+    with pytest.raises(BisectionError, match="not True or False"):
+        find_offset_from(lambda dv_mv: "1", 0.0, 7.5, 0.5, 10, 2)
+
+
+@pytest.mark.parametrize("start, step, resolution, steps, widenings", [
+    (float("nan"), 7.5, 0.5, 10, 2),
+    (0.0, 0.0, 0.5, 10, 2),
+    (0.0, -7.5, 0.5, 10, 2),
+    (0.0, 7.5, 0.0, 10, 2),
+    (0.0, 7.5, 0.5, 10, -1),
+    (0.0, 7.5, 0.5, 10, True),
+    (0.0, 7.5, 0.5, 1.5, 2),
+])
+def test_search_from_a_guess_with_bad_arguments_raises(start, step, resolution, steps, widenings):
+    with pytest.raises(BisectionError):
+        find_offset_from(Latch(0.0), start, step, resolution, steps, widenings)
 
 
 #-------------------------------------------------------------------------------

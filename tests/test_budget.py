@@ -21,7 +21,7 @@ Z_1E9 = 6.109410
 
 def corner(**changes):
     values = dict(name="test", C_sense=40e-15, I_cell=20e-6, I_leak=0.0, t_WL=0.8e-9,
-                  t_stage=25e-12, tau=40e-12, t_latch0=50e-12, t_out=0.25e-9,
+                  t_window=150e-12, tau=40e-12, t_latch0=50e-12, t_out=0.25e-9,
                   sigma_uncal=1e-3, M=1.3e-3, N=0.6e-3, sigma_noise=0.0, V_swing=1.0)
     values.update(changes)
     return Corner(**values)
@@ -36,13 +36,15 @@ def test_gaussian_point():
 
 
 def test_dV_SAE_hand_value():
-    assert budget.dV_SAE(corner(), 150e-12) == pytest.approx(0.075, rel=1e-12)
+    assert budget.dV_SAE(corner()) == pytest.approx(0.075, rel=1e-12)
+    assert budget.dV_SAE(corner(t_window=300e-12)) == pytest.approx(0.150, rel=1e-12)
+    assert budget.dV_SAE(corner(C_sense=80e-15)) == pytest.approx(0.0375, rel=1e-12)
 
 
 def test_droop_of_unselected_cells():
-    leaky = corner(I_leak=100e-9)
-    assert budget.V_droop(leaky, 200e-12) == pytest.approx(15 * 100e-9 * 200e-12 / 40e-15)
-    assert budget.V_droop(leaky, 200e-12) == pytest.approx(7.5e-3)
+    leaky = corner(I_leak=100e-9, t_window=200e-12)
+    assert budget.V_droop(leaky) == pytest.approx(15 * 100e-9 * 200e-12 / 40e-15)
+    assert budget.V_droop(leaky) == pytest.approx(7.5e-3)
 
 
 def test_t_latch_hand_value():
@@ -53,37 +55,60 @@ def test_t_latch_hand_value():
 
 
 def test_access_is_the_sum_of_its_parts():
-    result = budget.access(corner(), 6, 1e-9)
-    assert result.t_dev == pytest.approx(150e-12)
+    result = budget.access(corner(), 1e-9)
+    assert result.t_window == pytest.approx(150e-12)
     assert result.dV_SAE == pytest.approx(0.075)
+    assert result.margin == pytest.approx(0.015)
     assert result.t_latch == pytest.approx(50e-12 + 40e-12 * math.log(1.0 / 0.075))
     assert result.t_access == pytest.approx(0.8e-9 + 150e-12 + result.t_latch + 0.25e-9)
 
 
 #-------------------------------------------------------------------------------
-# SAE chain
+# Required differential and margin
 #-------------------------------------------------------------------------------
 
-def test_chain_on_the_floor():
-    # 60 mV at 20 uA into 40 fF needs 120 ps, so 4.8 stages of 25 ps
-    assert budget.dV_required(corner(), 120e-12, 1e-9) == pytest.approx(0.060)
-    assert budget.chain_stages(corner(), 1e-9) == 5
+def test_required_on_the_floor():
+    assert budget.dV_required(corner(), 1e-9) == pytest.approx(0.060)
 
 
-def test_chain_on_offset_noise_and_droop():
-    # Untrimmed 20 mV sigma, 2 mV noise, 100 nA of leakage per cell
+def test_required_from_offset_noise_and_droop():
+    # untrimmed 20 mV sigma, 2 mV noise, 100 nA of leakage per cell over 150 ps
     wide = corner(sigma_uncal=20e-3, M=0.0, N=0.0, sigma_noise=2e-3, I_leak=100e-9)
-    margin = Z_1E9 * 20e-3 + 3 * 2e-3
-    t_needed = margin * 40e-15 / (20e-6 - 15 * 100e-9)
-    assert budget.chain_stages(wide, 1e-9) == math.ceil(t_needed / 25e-12) == 12
+    droop = 15 * 100e-9 * 150e-12 / 40e-15
+    assert budget.dV_required(wide, 1e-9) == pytest.approx(Z_1E9 * 20e-3 + 3 * 2e-3 + droop, rel=1e-4)
+    assert budget.dV_required(wide, 1e-9) == pytest.approx(0.1338, abs=1e-4)
 
     dry = dataclasses.replace(wide, I_leak=0.0)
-    assert budget.chain_stages(dry, 1e-9) == 11
+    assert budget.dV_required(dry, 1e-9) == pytest.approx(Z_1E9 * 20e-3 + 3 * 2e-3, rel=1e-4)
 
 
-def test_chain_that_cannot_develop_raises():
+def test_short_window_has_a_negative_margin():
+    short = budget.access(corner(t_window=90e-12), 1e-9)
+    assert short.dV_SAE == pytest.approx(0.045)
+    assert short.margin == pytest.approx(-0.015)
+
+
+def test_failure_rises_as_the_window_shrinks():
+    wide = dict(sigma_uncal=20e-3, M=0.0, N=0.0)
+    long = budget.access(corner(t_window=300e-12, **wide), 1e-9)
+    short = budget.access(corner(t_window=100e-12, **wide), 1e-9)
+    assert long.failure == pytest.approx(math.erfc(0.150 / (20e-3 * math.sqrt(2.0))), rel=1e-9)
+    assert short.failure == pytest.approx(math.erfc(0.050 / (20e-3 * math.sqrt(2.0))), rel=1e-9)
+    assert budget.access(corner(I_leak=2e-6), 1e-9).failure == 1.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_margin_in_either_order(order):
+    results = [budget.access(corner(name="long", t_window=200e-12), 1e-9),
+               budget.access(corner(name="short", t_window=130e-12), 1e-9)]
+    worst = budget.least_margin([results[index] for index in order])
+    assert worst.corner == "short"
+    assert worst.margin == pytest.approx(0.005)
+
+
+def test_least_margin_of_nothing_raises():
     with pytest.raises(budget.BudgetError):
-        budget.chain_stages(corner(I_leak=2e-6), 1e-9)
+        budget.least_margin([])
 
 
 #-------------------------------------------------------------------------------
@@ -170,7 +195,7 @@ def test_text_parameter_raises():
 
 @pytest.mark.parametrize("key, value", [
     ("C_sense", 0.0), ("tau", -1e-12), ("I_cell", True), ("N", 20e-3),
-    ("sigma_noise", float("nan")), ("V_swing", None),
+    ("sigma_noise", float("nan")), ("V_swing", None), ("t_window", 0.0), ("t_window", "290p"),
 ])
 def test_bad_parameter_raises(key, value):
     values = json.loads((CASES / "budget_slow.json").read_text())
@@ -184,6 +209,16 @@ def test_unknown_parameter_raises():
     values["C_bitline"] = 20e-15
     with pytest.raises(ParameterError, match="C_bitline"):
         corner_from_dict(values, "bad")
+
+
+def test_chain_stage_file_raises():
+    values = json.loads((CASES / "budget_slow.json").read_text())
+    values["t_stage"] = values.pop("t_window")
+    with pytest.raises(ParameterError, match="t_stage"):
+        corner_from_dict(values, "old")
+    del values["t_stage"]
+    with pytest.raises(ParameterError, match="missing t_window"):
+        corner_from_dict(values, "old")
 
 
 def test_file_that_is_not_json_raises(tmp_path):
@@ -201,11 +236,25 @@ def test_command_prints_each_corner(capsys):
     files = [str(CASES / "budget_slow.json"), str(CASES / "budget_typical.json")]
     assert budget.main(files) == 0
     out = capsys.readouterr().out
+    assert "recorded value, not a run" in out.splitlines()[0]
     rows = [line.split() for line in out.splitlines() if line.startswith(("slow", "typical"))]
     assert [row[0] for row in rows] == ["slow", "typical"]
     for row in rows:
-        t_wl, t_dev, t_latch, t_out, t_access = (float(value) for value in row[5:10])
-        assert t_access == pytest.approx(t_wl + t_dev + t_latch + t_out, abs=2e-3)
+        dv_req, dv_sae, margin = (float(value) for value in row[2:5])
+        t_wl, t_window, t_latch, t_out, t_access = (float(value) for value in row[5:10])
+        assert margin == pytest.approx(dv_sae - dv_req, abs=0.11)
+        assert t_access == pytest.approx(t_wl + t_window + t_latch + t_out, abs=2e-3)
+
+    # slow: 18 uA for 0.29 ns into 60 fF
+    assert float(rows[0][3]) == pytest.approx(87.0, abs=0.05)
+    assert float(rows[0][6]) == pytest.approx(0.290)
+    assert out.splitlines()[-1] == "least margin 27.0 mV at slow"
+
+
+def test_command_picks_the_least_margin_in_either_order(capsys):
+    files = [str(CASES / "budget_typical.json"), str(CASES / "budget_slow.json")]
+    assert budget.main(files) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "least margin 27.0 mV at slow"
 
 
 def test_command_fails_on_a_bad_file(capsys):

@@ -156,11 +156,12 @@ def test_missing_noise_file_raises(tmp_path):
 #-------------------------------------------------------------------------------
 
 def test_figures_are_read():
-    assert collect.figures(case("timing.log"), ["t_wl_ps", "t_stage_ps"]) == {"t_wl_ps": 492.0, "t_stage_ps": 48.75}
+    assert collect.figures(case("timing.log"), ["t_wl_ps", "t_window_ps"]) == {"t_wl_ps": 492.0, "t_window_ps": 82.5}
 
 
 @pytest.mark.parametrize("name, figure", [
     ("timing.log", "t_latch_ps"),
+    ("timing.log", "t_stage_ps"),
     ("error.log", "csense_ff"),
     ("checkvalid.log", "csense_ff"),
     ("garbled.log", "csense_ff"),
@@ -237,7 +238,7 @@ def test_corner_parameters_from_case_logs():
     assert values["I_cell"] == pytest.approx(69.4e-6, rel=1e-9)
     assert values["I_leak"] == pytest.approx(4.7e-12, rel=1e-9)
     assert values["t_WL"] == pytest.approx(492e-12, rel=1e-9)
-    assert values["t_stage"] == pytest.approx(48.75e-12, rel=1e-9)
+    assert values["t_window"] == pytest.approx(82.5e-12, rel=1e-9)
     assert values["V_swing"] == pytest.approx(0.6, rel=1e-12)
     assert values["tau"] == pytest.approx(40e-12, rel=1e-6)
     assert values["t_latch0"] == pytest.approx(10e-12, rel=1e-4)
@@ -249,6 +250,45 @@ def test_corner_parameters_from_case_logs():
     assert corner_from_dict(values, "tt").name == "tt"
     assert any("estimate from .noise" in note for note in notes)
     assert any("recorded figure" in note and "not a run" in note for note in notes)
+
+
+def test_timing_log_without_the_window_raises(tmp_path):
+    text = case("timing.log").read_text().replace("t_window_ps = 82.5\n", "t_stage_ps = 48.75\n")
+    (tmp_path / "timing.log").write_text(text)
+    logs = dict(CASE_LOGS, timing=tmp_path / "timing.log")
+    with pytest.raises(CollectError, match="t_window_ps"):
+        collect.corner_parameters("tt", logs, case("noise.txt"), case("record.csv"))
+
+
+@pytest.mark.parametrize("window", ["0", "-12.5"])
+def test_window_that_is_not_positive_raises(tmp_path, window):
+    text = case("timing.log").read_text().replace("t_window_ps = 82.5", f"t_window_ps = {window}")
+    (tmp_path / "timing.log").write_text(text)
+    logs = dict(CASE_LOGS, timing=tmp_path / "timing.log")
+    with pytest.raises(CollectError, match="t_window"):
+        collect.corner_parameters("tt", logs, case("noise.txt"), case("record.csv"))
+
+
+def test_core_is_copied_with_absolute_includes(tmp_path):
+    (tmp_path / "part.sp").write_text(".subckt part A\n.ends part\n")
+    core = tmp_path / "core.sp"
+    core.write_text('* core\n.include part.sp\n.include "/abs/other.sp"\n.subckt core A B\nX1 A part\n.ends core\n')
+    text = collect.core_netlist(core)
+    assert f".include {tmp_path / 'part.sp'}" in text.splitlines()
+    assert ".include /abs/other.sp" in text.splitlines()
+    assert ".subckt core A B" in text.splitlines()
+
+
+def test_core_file_without_the_core_raises(tmp_path):
+    core = tmp_path / "core.sp"
+    core.write_text(".subckt sa A B\n.ends sa\n")
+    with pytest.raises(CollectError):
+        collect.core_netlist(core)
+
+
+def test_committed_core_is_found():
+    text = collect.core_netlist()
+    assert f".include {ROOT / 'cells' / 'sa.sp'}" in text.splitlines()
 
 
 def test_corner_without_a_log_raises(tmp_path):

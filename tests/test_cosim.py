@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -15,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_cal_ctrl.sp"
 SUBCKT = ROOT / "rtl" / "cal_ctrl_cosim.sp"
 VVP = ROOT / "build" / "rtl" / "cal_ctrl_cosim.vvp"
+SIDE_DECK = ROOT / "tests" / "cases" / "cosim_side.sp"
+SETUP = ROOT / "benches" / "budget" / "collect.py"
 RUN_LIMIT_S = 120
 
 #-------------------------------------------------------------------------------
@@ -178,6 +181,131 @@ def test_cosim_tt(built_vvp):
 # second run's DOUT at vdd/2 + 20 mV still reads as 1.
 def test_cosim_low_supply(built_vvp):
     compare(run_deck(1.08), 1.08)
+
+
+#-------------------------------------------------------------------------------
+# Gate side through the ladder
+#-------------------------------------------------------------------------------
+
+# The side deck runs at tt, where the coarse tap is 2 VDD/45 (53 mV).
+SIDE_VDD = 1.2
+SIDE_DROP_V = 0.02
+COARSE_TAP = 2 / 45
+GATE_TOL_V = 0.005
+SIDE_MEASURES = ["end_sell1", "end_sell0", "end_selr1", "end_selr0", "end_done",
+                 "end_vgl", "end_vgr", "end_dout", "first_dout"]
+
+
+def write_side_deck(run_dir, root, left_wins):
+    drops = {"dl_drop": 0 if left_wins else SIDE_DROP_V, "dlb_drop": SIDE_DROP_V if left_wins else 0}
+    text = SIDE_DECK.read_text()
+    for name, value in drops.items():
+        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"{SIDE_DECK.name}: expected one .param {name} line, found {count}")
+    deck = run_dir / SIDE_DECK.name
+    deck.write_text(resolve_root(text, root))
+    return deck
+
+
+def run_side_deck(left_wins):
+    run_dir = Path(tempfile.mkdtemp(prefix="cosim_side_", dir="/tmp"))
+    root = prepare_root(run_dir, VVP)
+    setup = subprocess.run([sys.executable, str(SETUP), "setup", "tt", str(run_dir)],
+                           capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    if setup.returncode != 0:
+        raise RuntimeError(f"corner set-up failed\n{setup.stdout}{setup.stderr}")
+    deck = write_side_deck(run_dir, root, left_wins)
+
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
+                         capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    log = run.stdout + run.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {run.returncode}\n{log}")
+    check_log(log)
+    values = parse_measures(log, SIDE_MEASURES)
+    shutil.rmtree(run_dir)
+    return values
+
+
+def logic_level(value, vdd, name):
+    if abs(value) <= LEVEL_TOL_V:
+        return 0
+    if abs(value - vdd) <= LEVEL_TOL_V:
+        return 1
+    raise AssertionError(f"{name} at {value:.4f} V is no logic level")
+
+
+def judge_side(values, left_wins, vdd=SIDE_VDD):
+    """The higher data line's side must end at VC, by code name and by gate voltage."""
+    if logic_level(values["end_done"], vdd, "CAL_DONE") != 1:
+        raise AssertionError("cal_ctrl did not finish")
+    if logic_level(values["first_dout"], vdd, "DOUT") != left_wins:
+        raise AssertionError(f"polarity read {values['first_dout']:.3f} V with "
+                             f"{'DL' if left_wins else 'DLB'} higher")
+
+    codes = {side: "".join(str(logic_level(values[f"end_sel{side}{bit}"], vdd, f"SEL{side.upper()}{bit}"))
+                           for bit in (1, 0))
+             for side in ("l", "r")}
+    gates = {side: values[f"end_vg{side}"] for side in ("l", "r")}
+    winner, loser = ("l", "r") if left_wins else ("r", "l")
+    coarse = COARSE_TAP * vdd
+    if (codes[winner] != "10" or codes[loser] != "00"
+            or abs(gates[winner] - coarse) > GATE_TOL_V or abs(gates[loser]) > GATE_TOL_V):
+        raise AssertionError(
+            f"side swap: with {'DL' if left_wins else 'DLB'} higher, calibration ended at "
+            f"SELL={codes['l']} SELR={codes['r']} VGL={1000 * gates['l']:.1f} mV "
+            f"VGR={1000 * gates['r']:.1f} mV, expected SEL{winner.upper()}=10 with VG{winner.upper()} at VC "
+            f"({1000 * coarse:.1f} mV) and the other side at VSS")
+    if logic_level(values["end_dout"], vdd, "DOUT") != left_wins:
+        raise AssertionError(f"DOUT reversed at VC with {'DL' if left_wins else 'DLB'} "
+                             f"{1000 * SIDE_DROP_V:.0f} mV higher")
+
+
+@pytest.mark.parametrize("left_wins", [True, False], ids=["left", "right"])
+def test_cosim_gate_side(built_vvp, left_wins):
+    judge_side(run_side_deck(left_wins), left_wins)
+
+
+def side_values(left_wins, vdd=SIDE_VDD):
+    high, low = ("l", "r") if left_wins else ("r", "l")
+    return {f"end_sel{high}1": vdd, f"end_sel{high}0": 0.0,
+            f"end_sel{low}1": 0.0, f"end_sel{low}0": 0.0,
+            f"end_vg{high}": COARSE_TAP * vdd, f"end_vg{low}": 0.0,
+            "end_done": vdd, "end_dout": vdd * left_wins, "first_dout": vdd * left_wins}
+
+
+@pytest.mark.parametrize("left_wins", [True, False])
+def test_judge_side_accepts(left_wins):
+    judge_side(side_values(left_wins), left_wins)
+
+
+# Codes swapped at the wrapper, or gates swapped in the ladder, in both orders.
+@pytest.mark.parametrize("left_wins", [True, False])
+@pytest.mark.parametrize("swap", [("end_sell1", "end_selr1"), ("end_vgl", "end_vgr")])
+def test_judge_side_rejects_swap(left_wins, swap):
+    values = side_values(left_wins)
+    values[swap[0]], values[swap[1]] = values[swap[1]], values[swap[0]]
+    with pytest.raises(AssertionError, match="side swap"):
+        judge_side(values, left_wins)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("end_vgl", 0.5 * COARSE_TAP * SIDE_VDD, "side swap"),
+    ("end_sell0", SIDE_VDD, "side swap"),
+    ("end_done", 0.0, "did not finish"),
+    ("first_dout", 0.0, "polarity"),
+    ("end_dout", 0.0, "reversed"),
+    ("end_selr1", 0.6, "no logic level"),
+])
+def test_judge_side_rejects(name, value, message):
+    values = side_values(True)
+    values[name] = value
+    with pytest.raises(AssertionError, match=message):
+        judge_side(values, True)
 
 
 #-------------------------------------------------------------------------------

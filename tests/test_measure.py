@@ -29,6 +29,8 @@ BASE_ACCESS_S = 1.3e-9
 BASE_DV_V     = 0.080
 IDLE_A        = 100e-6
 SPIKE_A       = 200e-6
+WRITE_SPIKE_A = 400e-6
+BASE_SWING_V  = 0.150
 SPIKE_S       = 0.2e-9
 RESET_A       = 1e-3
 
@@ -42,6 +44,7 @@ class Slice:
         reads = [index for index, _ in pattern.reads()]
         self.access = dict.fromkeys(reads, BASE_ACCESS_S)
         self.dv = dict.fromkeys(reads, BASE_DV_V)
+        self.swing = dict.fromkeys(reads, BASE_SWING_V)
         self.stuck = set()         # DOUT keeps its old value
         self.unclear = set()       # DOUT stops just above mid-rail
         self.no_sae = set()
@@ -81,6 +84,7 @@ class Slice:
 
         dout, sae = [(0.0, 0.0)], [(0.0, 0.0)]
         dl, dlb = [(0.0, vdd)], [(0.0, vdd)]
+        bitlines = {name: [(0.0, vdd)] for name in measure.BITLINES}
         calibration = [index for index, cycle in enumerate(pattern.cycles)
                        if cycle.op == "idle"]
         for index in calibration:
@@ -98,6 +102,10 @@ class Slice:
                 self.ramp(sae, start + SAE_AT_S, vdd)
                 self.ramp(sae, start + 2 * SAE_AT_S, 0.0)
 
+            line = bitlines[f"{'blb' if cycle.expect else 'bl'}{cycle.address % 4}"]
+            line += [(start + SAE_AT_S - DEVELOP_S, vdd), (start + SAE_AT_S + EDGE_S, vdd - self.swing[index]),
+                     (start + period / 2 + 0.2e-9, vdd - self.swing[index]), (start + period / 2 + 0.4e-9, vdd)]
+
             falling = dlb if cycle.expect else dl
             falling += [(start + SAE_AT_S - DEVELOP_S, vdd),
                         (start + SAE_AT_S - EDGE_S, vdd - self.dv[index]),
@@ -111,12 +119,13 @@ class Slice:
                  (window_start - 0.9e-9, IDLE_A)]
         for index in range(count):
             start = self.edge(index) + 0.1e-9
+            spike = WRITE_SPIKE_A if pattern.cycles[index].op == "write" else SPIKE_A
             if start > window_start:
-                i_vdd += [(start, IDLE_A), (start + SPIKE_S / 2, IDLE_A + SPIKE_A),
+                i_vdd += [(start, IDLE_A), (start + SPIKE_S / 2, IDLE_A + spike),
                           (start + SPIKE_S, IDLE_A)]
 
         signals = {"clk": clk, "rst_n": rst_n, "cal_done": cal_done, "dout": dout,
-                   "sae": sae, "dl": dl, "dlb": dlb, "i_vdd": i_vdd}
+                   "sae": sae, "dl": dl, "dlb": dlb, "i_vdd": i_vdd, **bitlines}
         for points in signals.values():
             points.append((self.stop, points[-1][1]))
         return signals
@@ -246,6 +255,75 @@ def test_dv_is_taken_at_the_sae_edge():
     assert measure.dv_sae_mv(wave, bench.pattern, VDD) == pytest.approx(100.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("strong_read", [75, 149])
+def test_dv_max_takes_the_largest_read(strong_read):
+    bench = Slice(march_pattern())
+    other = 149 if strong_read == 75 else 75
+    bench.dv[strong_read] = 0.131
+    bench.dv[other] = 0.120
+    assert measure.dv_sae_max_mv(bench.wave(), bench.pattern, VDD) == pytest.approx(131.0, abs=1e-6)
+
+
+def test_dv_max_fails_on_a_missing_sae_edge():
+    bench = Slice(march_pattern())
+    bench.no_sae.add(130)
+    with pytest.raises(WaveError, match="SAE"):
+        measure.dv_sae_max_mv(bench.wave(), bench.pattern, VDD)
+
+
+def test_swing_known_answer():
+    bench = Slice(march_pattern())
+    assert measure.bitline_swing_mv(bench.wave(), bench.pattern, VDD) == pytest.approx(150.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("deep_read", [75, 149])
+def test_swing_takes_the_largest_read(deep_read):
+    bench = Slice(march_pattern())
+    other = 149 if deep_read == 75 else 75
+    bench.swing[deep_read] = 0.310
+    bench.swing[other] = 0.290
+    assert measure.bitline_swing_mv(bench.wave(), bench.pattern, VDD) == pytest.approx(310.0, abs=1e-6)
+
+
+def test_swing_reads_the_selected_side_only():
+    # A full swing on the line that holds the cell's high node must not count.
+    bench = Slice(march_pattern())
+    wave = bench.wave()
+    index, cycle = next((index, cycle) for index, cycle in bench.pattern.reads()
+                        if cycle.expect == 1 and bench.pattern.edge(index) > 40e-9)
+    other = f"bl{cycle.address % 4}"
+    start = bench.pattern.edge(index)
+    inside = (wave.time > start) & (wave.time < start + bench.pattern.period / 2)
+    wave.columns[other] = np.where(inside, 0.0, wave.columns[other])
+    assert measure.bitline_swing_mv(wave, bench.pattern, VDD) == pytest.approx(150.0, abs=1e-6)
+
+
+def test_swing_needs_reads_after_calibration():
+    bench = Slice(march_pattern())
+    bench.cal_done_clocks = None
+    with pytest.raises(WaveError, match="no read after calibration"):
+        measure.bitline_swing_mv(bench.wave(), bench.pattern, VDD)
+
+
+def test_energy_known_answers():
+    bench = Slice(power_pattern())
+    wave = bench.wave()
+    read = VDD * (IDLE_A * bench.pattern.period + 0.5 * SPIKE_A * SPIKE_S) * 1e15
+    write = VDD * (IDLE_A * bench.pattern.period + 0.5 * WRITE_SPIKE_A * SPIKE_S) * 1e15
+    assert (read, write) == pytest.approx((624.0, 648.0))
+    assert measure.access_energy_fj(wave, bench.pattern, VDD, "read") == pytest.approx(read, rel=1e-9)
+    assert measure.access_energy_fj(wave, bench.pattern, VDD, "write") == pytest.approx(write, rel=1e-9)
+
+
+def test_energy_refuses_unknown_operation_and_short_runs():
+    bench = Slice(power_pattern())
+    with pytest.raises(ValueError, match="op must be"):
+        measure.access_energy_fj(bench.wave(), bench.pattern, VDD, "idle")
+    bench.stop = 200e-9
+    with pytest.raises(WaveError, match="outside"):
+        measure.access_energy_fj(bench.wave(), bench.pattern, VDD, "read")
+
+
 def test_missing_sae_edge_fails_dv():
     bench = Slice(march_pattern())
     bench.no_sae.add(130)
@@ -311,8 +389,12 @@ def test_supply_must_be_given(vdd):
 
 def test_iavg_known_answer():
     bench = Slice(power_pattern())
-    expected = (IDLE_A + 0.5 * SPIKE_A * SPIKE_S / bench.pattern.period) * 1e6
-    assert expected == pytest.approx(104.0)
+    start, stop = bench.pattern.window
+    spikes = [WRITE_SPIKE_A if cycle.op == "write" else SPIKE_A
+              for index, cycle in enumerate(bench.pattern.cycles)
+              if start <= bench.pattern.edge(index) < stop]
+    expected = (IDLE_A + 0.5 * np.mean(spikes) * SPIKE_S / bench.pattern.period) * 1e6
+    assert expected == pytest.approx(106.0)
     assert measure.iavg_ua(bench.wave(), bench.pattern) == pytest.approx(expected, rel=1e-9)
 
 
@@ -360,13 +442,18 @@ def test_missing_file_raises(tmp_path):
 ])
 def test_bad_file_raises(case, message):
     with pytest.raises(WaveError, match=message):
-        measure.read_wave(CASES / case, measure.MARCH_COLUMNS)
+        measure.read_wave(CASES / case, measure.SENSE_COLUMNS)
 
 
 def test_good_case_file_reads():
-    wave = measure.read_wave(CASES / "measure_good.wave", measure.MARCH_COLUMNS)
+    wave = measure.read_wave(CASES / "measure_good.wave", measure.SENSE_COLUMNS)
     assert wave.time[-1] == pytest.approx(3e-9)
     assert wave.at("dout", 2.5e-9) == pytest.approx(0.6)
+
+
+def test_march_columns_need_the_bitlines():
+    with pytest.raises(WaveError, match="lacks the columns bl0"):
+        measure.read_wave(CASES / "measure_good.wave", measure.MARCH_COLUMNS)
 
 
 #-------------------------------------------------------------------------------
@@ -390,8 +477,8 @@ def test_march_post_prints_figures(tmp_path):
     write_wave(bench.wave(), tmp_path / "march.wave", measure.MARCH_COLUMNS)
     result = run_post("march", tmp_path, "1.2")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["bit_errors = 0", "access_ns = 2.1000",
-                                          "dv_sae_mv = 62.50", "cal_clocks = 6"]
+    assert result.stdout.splitlines() == ["bit_errors = 0", "access_ns = 2.1000", "dv_sae_mv = 62.50",
+                                          "dv_sae_max_mv = 80.00", "bl_swing_mv = 150.0", "cal_clocks = 6"]
 
 
 def test_post_refuses_an_unknown_bench(tmp_path):
@@ -404,7 +491,8 @@ def test_power_post_prints_figures(tmp_path):
     write_wave(bench.wave(), tmp_path / "power.wave", measure.POWER_COLUMNS)
     result = run_post("power", tmp_path, "1.2")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["iavg_ua = 104.000", "bit_errors = 0"]
+    assert result.stdout.splitlines() == ["iavg_ua = 106.000", "bit_errors = 0", "read_energy_fj = 624.0",
+                                          "write_energy_fj = 648.0"]
 
 
 @pytest.mark.parametrize("name", ["march", "power"])

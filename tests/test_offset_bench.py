@@ -9,6 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 import offset
 from sahrix.bisection import BisectionError, SimulationError
 
@@ -61,3 +63,58 @@ def test_source_steps_between_cycles():
 def test_bench_needs_its_environment(tmp_path):
     with pytest.raises(SimulationError, match="SIGNOFF_HEADER"):
         offset.Bench({"SIGNOFF_NETLIST": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
+
+
+#-------------------------------------------------------------------------------
+# Netlist and loads
+#-------------------------------------------------------------------------------
+
+def test_netlist_without_core_fails(tmp_path):
+    environ = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(CASES / "offset_cells_no_core.sp"),
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    with pytest.raises(SimulationError, match="no .subckt core"):
+        offset.Bench(environ)
+
+
+def test_missing_netlist_fails(tmp_path):
+    environ = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    with pytest.raises(OSError):
+        offset.Bench(environ)
+
+
+def test_data_line_load_comes_from_the_slice():
+    lines = offset.data_line_load().split("\n")
+    assert "XCDL dl 0 cparasitic c=2f" in lines
+    assert "XCDLB dlb 0 cparasitic c=2f" in lines
+
+
+@pytest.mark.parametrize("case", ["offset_slice_one_wire.sp", "offset_slice_two_wires.sp", "offset_cells_no_core.sp"])
+def test_data_line_load_not_found_once_fails(case):
+    with pytest.raises(SimulationError, match="data-line wire load"):
+        offset.data_line_load(CASES / case)
+
+
+#-------------------------------------------------------------------------------
+# Calibrated search start
+#-------------------------------------------------------------------------------
+
+def test_raised_left_gate_moves_the_trip_point_up():
+    assert offset.predicted_trip_point(-9.0, (1, 0)) == pytest.approx(-9.0 + offset.TAP_SHIFT_MV[1])
+    assert offset.predicted_trip_point(-9.0, (2, 0)) == pytest.approx(-9.0 + offset.TAP_SHIFT_MV[2])
+
+
+def test_raised_right_gate_moves_the_trip_point_down():
+    assert offset.predicted_trip_point(12.0, (0, 2)) == pytest.approx(12.0 - offset.TAP_SHIFT_MV[2])
+    assert offset.predicted_trip_point(12.0, (0, 1)) == pytest.approx(12.0 - offset.TAP_SHIFT_MV[1])
+    assert offset.predicted_trip_point(12.0, (0, 0)) == pytest.approx(12.0)
+
+
+def test_coarse_tap_shifts_more_than_fine():
+    assert 0 < offset.TAP_SHIFT_MV[1] < offset.TAP_SHIFT_MV[2]
+    assert offset.TAP_SHIFT_MV[0] == 0
+
+
+def test_illegal_code_fails():
+    with pytest.raises(IndexError):
+        offset.predicted_trip_point(0.0, (3, 0))

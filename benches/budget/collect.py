@@ -28,7 +28,7 @@ from sahrix.bisection import BisectionError, SimulationError, find_offset, read_
 
 RECORD = Path(__file__).resolve().parent / "offset_record.csv"
 OSDI   = ("r3_cmc.osdi", "mosvar.osdi")
-CELLS  = ("ctrl", "precharge", "colmux", "sa", "ladder", "wdrv", "bitcell")
+CELLS  = ("ctrl", "wdrv", "bitcell")
 READS  = range(2, 7)
 CODES  = {"00": (0, 0), "20": (2, 0), "10": (1, 0)}
 RECORD_COLUMNS = ["corner", "sigma_uncal_mv", "source"]
@@ -210,6 +210,7 @@ def trip_between(bench, code, low_mv, high_mv):
 
 
 def run_trim(corner, folder):
+    import offset
     from offset import Bench
 
     folder = Path(folder).resolve()
@@ -221,10 +222,12 @@ def run_trim(corner, folder):
                    "SIGNOFF_DIR": str(folder / "trim"),
                    "SIGNOFF_VDD": str(vdd)})
 
-    # VF lies between VSS and VC, so its trip point is searched between theirs,
-    # 1 mV wider on each side. This saves a third of its reads.
+    # The VC search starts where the tap's recorded shift puts it, as the offset
+    # bench's calibrated search does. VF lies between VSS and VC, so its trip
+    # point is searched between theirs, 1 mV wider on each side. Both save reads.
     plain, offset_plain = bench.trip_point(CODES["00"])
-    coarse, offset_coarse = bench.trip_point(CODES["20"])
+    coarse, offset_coarse = bench.trip_point(CODES["20"], offset.predicted_trip_point(plain, CODES["20"]),
+                                             offset.CAL_STEP_MV, offset.CAL_WIDEN)
     low, high = sorted((plain, coarse))
     _, offset_fine = trip_between(bench, CODES["10"], low - 1.0, high + 1.0)
     offsets = {"00": offset_plain, "20": offset_coarse, "10": offset_fine}
@@ -246,7 +249,7 @@ def corner_parameters(corner, logs, noise_file, record=RECORD):
     csense = figures(logs["csense"], ["csense_ff"])
     icell = figures(logs["icell"], ["icell_ua"])
     leak = figures(logs["leak"], ["ileak_pa"])
-    timing = figures(logs["timing"], ["t_wl_ps", "t_stage_ps"])
+    timing = figures(logs["timing"], ["t_wl_ps", "t_window_ps"])
     names = [f"{kind}_{k}" for k in READS for kind in ("dv_mv", "latch_ps", "out_ps")]
     latch = figures(logs["latch"], names + ["vdd_v"])
     trim = figures(logs["trim"], [f"offset_{name}_mv" for name in CODES])
@@ -274,7 +277,7 @@ def corner_parameters(corner, logs, noise_file, record=RECORD):
         "I_cell":      icell["icell_ua"] * 1e-6,
         "I_leak":      leak["ileak_pa"] * 1e-12,
         "t_WL":        timing["t_wl_ps"] * 1e-12,
-        "t_stage":     timing["t_stage_ps"] * 1e-12,
+        "t_window":    timing["t_window_ps"] * 1e-12,
         "tau":         tau,
         "t_latch0":    t_latch0,
         "t_out":       t_out,
@@ -284,7 +287,7 @@ def corner_parameters(corner, logs, noise_file, record=RECORD):
         "sigma_noise": sigma_noise,
         "V_swing":     v_swing,
     }
-    for key in ("C_sense", "I_cell", "t_WL", "t_stage"):
+    for key in ("C_sense", "I_cell", "t_WL", "t_window"):
         if not values[key] > 0:
             raise CollectError(f"{corner}: {key} = {values[key]:g} is not positive")
     if values["I_leak"] < 0:
@@ -303,7 +306,7 @@ def corner_parameters(corner, logs, noise_file, record=RECORD):
 
 def report(values, notes):
     rows = [("C_sense", 1e15, "fF"), ("I_cell", 1e6, "uA"), ("I_leak", 1e12, "pA"),
-            ("t_WL", 1e12, "ps"), ("t_stage", 1e12, "ps"), ("tau", 1e12, "ps"),
+            ("t_WL", 1e12, "ps"), ("t_window", 1e12, "ps"), ("tau", 1e12, "ps"),
             ("t_latch0", 1e12, "ps"), ("t_out", 1e12, "ps"), ("sigma_uncal", 1e3, "mV"),
             ("M", 1e3, "mV"), ("N", 1e3, "mV"), ("sigma_noise", 1e3, "mV"),
             ("V_swing", 1e3, "mV")]
@@ -334,6 +337,23 @@ def table_entry(corner):
     return corners[corner]
 
 
+def core_netlist(path=ROOT / "cells" / "core.sp"):
+    """core.sp with each relative .include resolved against its own folder."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            target = Path(fields[1].strip('"'))
+            if not target.is_absolute():
+                target = path.parent / target
+            line = f".include {target}"
+        lines.append(line)
+    if not re.search(r"(?im)^\.subckt\s+core\b", "\n".join(lines)):
+        raise CollectError(f"{path} holds no .subckt core")
+    return "\n".join(lines) + "\n"
+
+
 def setup(corner, folder):
     """corner.py's files, plus the resistor library and the OSDI models it leaves out."""
     import corner as table
@@ -352,7 +372,10 @@ def setup(corner, folder):
             text += f"osdi {root / table.OSDI / model}\n"
     init.write_text(text)
 
-    (folder / "cells.sp").write_text("".join(f".include {ROOT / 'cells' / cell}.sp\n" for cell in CELLS))
+    # The offset bench takes the core from the netlist text itself, so core.sp is
+    # copied in whole with its includes made absolute.
+    includes = "".join(f".include {ROOT / 'cells' / cell}.sp\n" for cell in CELLS)
+    (folder / "cells.sp").write_text(includes + core_netlist())
     trim = folder / "trim"
     trim.mkdir(exist_ok=True)
     (trim / ".spiceinit").write_text(text)

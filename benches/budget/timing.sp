@@ -1,6 +1,6 @@
-Clock to wordline and SAE chain stage delay in a slice without cal_ctrl
+Clock to wordline and sense timer window in a slice without cal_ctrl
 *-------------------------------------------------------------------------------
-* timing.sp  Clock to wordline and SAE chain stage delay
+* timing.sp  Clock to wordline and sense timer window
 *-------------------------------------------------------------------------------
 
 .include corner.inc
@@ -75,7 +75,7 @@ XFDO   QDO CKO DOUT VDDB VDDB 0  sg13g2_dfrbpq_1
 RRC    CLKS   RC    10k
 CRC    RC     0     100f
 
-.save v(VDD) v(CLK) v(CLKS) v(RC) v(WL0) v(WL5) v(XCTL.DWL) v(XCTL.SAED) v(SAE)
+.save v(VDD) v(CLK) v(CLKS) v(RC) v(WL0) v(WL5) v(XCTL.DWL) v(SAE)
 .tran 10p 9n 0 50p uic
 
 *-------------------------------------------------------------------------------
@@ -101,19 +101,22 @@ if abs(rc_delay / 0.6933n - 1) > 0.01
 end
 
 * second read, row 5
+* The window ends where SAE crosses 10 % of VDD, the point at which the march
+* takes its differential at SAE.
+let low = 0.1 * vdd_run
 let t_clk = -1e30
 let t_wl = -1e30
 let t_dwl = -1e30
-let t_saed = -1e30
+let t_start = -1e30
 let t_sae = -1e30
 let wl0_max = -1e30
 meas tran t_clk   WHEN v(CLK)=$&half RISE=2
 meas tran t_wl    WHEN v(WL5)=$&half RISE=1 FROM=$&t_clk
 meas tran t_dwl   WHEN v(XCTL.DWL)=$&half RISE=1 FROM=$&t_clk
-meas tran t_saed  WHEN v(XCTL.SAED)=$&half RISE=1 FROM=$&t_clk
+meas tran t_start WHEN v(SAE)=$&low RISE=1 FROM=$&t_clk
 meas tran t_sae   WHEN v(SAE)=$&half RISE=1 FROM=$&t_clk
 meas tran wl0_max MAX v(WL0) FROM=$&t_clk TO=9n
-if t_clk < -1e29 or t_wl < -1e29 or t_dwl < -1e29 or t_saed < -1e29 or t_sae < -1e29 or wl0_max < -1e29
+if t_clk < -1e29 or t_wl < -1e29 or t_dwl < -1e29 or t_start < -1e29 or t_sae < -1e29 or wl0_max < -1e29
   echo "second read: measure failed"
   quit 1
 end
@@ -121,16 +124,16 @@ if wl0_max > 0.1 * vdd_run
   echo "WL0 rose in the read of row 5"
   quit 1
 end
-if t_saed < t_dwl or t_sae < t_saed or t_wl - t_clk > 2n
+if t_start < t_dwl or t_start < t_wl or t_sae < t_start or t_wl - t_clk > 2n
   echo "second read: edges out of order"
   quit 1
 end
 
 let t_wl_ps = (t_wl - t_clk) * 1e12
-let t_stage_ps = (t_saed - t_dwl) / 4 * 1e12
+let t_window_ps = (t_start - t_wl) * 1e12
 let t_sae_ps = (t_sae - t_clk) * 1e12
 echo "t_wl_ps = $&t_wl_ps"
-echo "t_stage_ps = $&t_stage_ps"
+echo "t_window_ps = $&t_window_ps"
 echo "t_sae_ps = $&t_sae_ps"
 .endc
 .end
