@@ -54,7 +54,7 @@ XNDPD    DPRE   DPDN   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.
 XPDPD    DPRE   DPDN   VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ as the predecoder inverter
 XNDPDL   VSS    DPRE   VSS    VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ three more row NAND2 inputs
 XPDPDL   VDD    DPRE   VDD    VDD  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCDP     DPRE   VSS    cparasitic c=14f
+XCDP     DPRE   VSS    cparasitic c=4f
 
 * dummy row gate and wordline driver
 XNDRWA   DRWN   DPRE   DRW_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as the row NAND2
@@ -103,7 +103,7 @@ XNWLEB   WLE_M  CALB   WLE_K  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad
 XNWLEC   WLE_K  STOPB  VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XPWLEA   WLENN  ACT    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPWLEB   WLENN  CALB   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPWLEC   WLENN  STOPB  VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPWLEC   WLENN  STOPB  VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNWLE    WLEN   WLENN  VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPWLE    WLEN   WLENN  VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ WLEN: 8 predecoder NAND3s, 27 fF
 

@@ -12,7 +12,9 @@ Sahrix design review
 The plan was reviewed before design work by reading it against the requirements. Each finding
 below was worked as a concrete failing case. The table gives the case, its severity, the fix that
 the design carries and the test or run that covers it. Findings R2-1 and R2-2 come from a second
-reading of the plan and are entered here in the same form.
+reading of the plan and are entered here in the same form. Findings FR-1 to FR-6 come from a review of the
+first cut, by simulation and by reading. FR-4, FR-7 and FR-8 concern the model and the logic and
+are not repaired yet.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +119,55 @@ reading of the plan and are entered here in the same form.
        required differential from it.
      - ``tests/test_budget.py`` (exact result against a seeded Monte Carlo, 1.7e-5 against
        2e-9 for the case above); ``make budget``.
+
+   * - FR-1
+     - Every read is a full-swing read. At ss_cold SAE rose 0.42 ns after the wordline, CSEL_EN
+       fell 0.34 ns and the wordline 0.84 ns after SAE, and the cell and the latch pulled the
+       selected bitline to 0 V, so the trimmed offset set neither the wait nor the read energy.
+     - serious
+     - The four-stage SAE chain is removed and SAE follows the dummy wordline. The dummy path ends
+       the WLEN pulse in a read (STOPB from DWLEN), and CSEL_EN falls from the dummy row gate, so
+       the wordline falls and the mux turns off at about SAE. The row decoder is skewed for a fast
+       reset. The window is set from the need of a -5 sigma cell against the trimmed offset
+       (``doc/sense_timing.rst``).
+     - ``march`` figures ``dv_sae_mv``, ``dv_sae_max_mv`` and ``bl_swing_mv`` at every corner;
+       ``power`` figures ``read_energy_fj`` and ``write_energy_fj``; ``sense`` at the crossings
+       (``make crossings``); ``tests/test_measure.py``.
+   * - FR-2
+     - No slice bench listed ``core``, and the offset bench built one from ``cells/core.sp``, so
+       rows 4 and 5 could pass as extracted while the schematic ran.
+     - serious
+     - ``core`` has its layout key and replaces its children in the cell list of ``march``,
+       ``power`` and ``offset``. The offset bench stops when its netlist holds no ``core``. The
+       data-line wire from the core's edge to the write driver keeps a 2 fF estimate in
+       ``cells/slice.sp``, and the offset bench reads the same value.
+     - ``tests/test_offset_bench.py`` (a netlist without ``core`` fails); the ``offset`` bench.
+   * - FR-3
+     - The first cut's CI took 35 to 43 minutes on 8 cores, 266 CPU-minutes, most of it in 80
+       offset samples of about 22 simulations each.
+     - serious
+     - The calibrated search starts at the uncalibrated trip point plus the measured tap shift and
+       widens only when the trip point lies outside, with each widening printed. Each read is one
+       cycle after a later first edge, which matched the two-cycle reads within 0.1 mV. A sample
+       takes 11 to 15 simulations. The side-swap fault runs the co-simulation test, not a
+       40-sample row.
+     - ``tests/test_bisection.py``; per-bench times in section 2.
+   * - FR-5
+     - An LU.b script that reads N+ from nSD alone passes everything, because the kit's nmos
+       cells draw no nSD, and a nearest-edge test passes a long strip whose near end is close to a
+       tie.
+     - moderate
+     - ``layout/rules.py`` derives N+ as the kit's deck does and judges every point of it: N+
+       outside any well, less the ties grown by 20 um, must be empty. It also measures the
+       wide-metal spacing rules of Metal1 to Metal5 and TopMetal2.
+     - ``tests/test_rules.py`` (GDS cases built in code); ``make rules`` in CI on the drawn core.
+   * - FR-6
+     - Recorded offset sigmas and estimates feed the read budget.
+     - minor
+     - The recorded values stay out of every sign-off figure. The budget's report says that its
+       uncalibrated sigma is a recorded value, not a run. The model of the next step takes its
+       spread from simulations at its own corner.
+     - ``make budget`` report header.
 
 2. Recorded runs
 ----------------

@@ -62,3 +62,18 @@ $(foreach b,$(BLOCK_BENCHES),$(foreach c,$(BLOCK_$(b)),$(eval $(call block_run,$
 $(BLOCKS_DIR)/summary.txt: $(BLOCK_LOGS)
 	grep -EH "^[a-z0-9_]+ = [-+0-9.eE]+$$" $^ | sed 's|$(BLOCKS_DIR)/||; s|\.log:| |' > $@
 	cat $@
+
+#-------------------------------------------------------------------------------
+# Read-current spread and the differential it needs at SAE, outside CI
+#-------------------------------------------------------------------------------
+SPREAD_CORNER  ?= ss_cold
+SPREAD_SAMPLES ?= 40
+
+.PHONY: icell-spread
+icell-spread: $(BLOCKS_DIR)/spread/$(SPREAD_CORNER).txt
+
+$(BLOCKS_DIR)/spread/%.txt: benches/blocks/icell_spread.py benches/blocks/icell.sp cells/bitcell.sp
+	@mkdir -p $(@D)
+	$(PYTHON) benches/blocks/icell_spread.py $* $(SPREAD_SAMPLES) $(BLOCKS_DIR)/spread/$* > $@.tmp
+	mv $@.tmp $@
+	tail -3 $@

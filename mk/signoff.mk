@@ -2,7 +2,7 @@
 # signoff.mk  Set-up, unit tests and the sign-off benches
 #-------------------------------------------------------------------------------
 
-PIP_PACKAGES := numpy pytest gdstk
+PIP_PACKAGES := numpy pytest gdstk klayout
 CONFIG       := signoff/sahrix.toml
 BENCH        ?= march
 
