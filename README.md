@@ -26,6 +26,21 @@ hand-written SPICE on sg13_lv devices for 1.08 to 1.32 V, -40 to 85 C and a 200 
 
 ## 1. Results
 
+The sense timer has been redesigned since the table below was run. SAE now follows the dummy
+wordline directly, the dummy path ends the wordline pulse and turns the column mux off at about SAE
+in a read, and the row decoder is skewed for a fast reset (`doc/sense_timing.rst`). A scratch read
+bench of the slice on the schematic put the selected bitline's swing at about 1.2 to 1.5 times the
+differential at SAE, against a full-rail swing before. The march at tt on the schematic, with an
+earlier trim of the same timer, gave no bit error, 0.99 ns of access, 85 to 95 mV at SAE and 157 mV
+of bitline swing. The power bench at tt on the schematic gave 120.2 uA, 746 fJ a read and 697 fJ
+a write for the first cut, and 140.4 uA, 845 fJ and 839 fJ with the new timer and the widened
+select and output gates, above the 130 uA of row 6 (listed in `signoff/pending`). The core is
+drawn (`layout/core.py`) and passes DRC, LVS and extraction (643 fF of wiring, 5,005 um2), but its
+select spines couple into one bitline of each pair, so the slice benches still simulate the core's
+schematic. No whole sign-off run has been made on this state yet.
+
+The table gives the first-cut figures:
+
 The table gives the first-cut figures of the last whole sign-off run (`.ci/run` on a clean clone,
 `signoff run signoff/sahrix.toml`, SIGNOFF OPEN). Every figure is from the schematic: no block is
 drawn yet, so the offset rows, which the specification sets on the extracted core, are first-cut
