@@ -7,7 +7,8 @@
 *-------------------------------------------------------------------------------
 * Address complements
 *-------------------------------------------------------------------------------
-* P 0.3u N 0.2u: two NAND3 inputs, off the access path (set up during precharge)
+* P 0.6u N 0.4u: two NAND3 inputs and about 20 fF of drawn line, off the access path
+* (set up during precharge)
 XPA0  A0_N  A0      VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XNA0  A0_N  A0      VSS   VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XPA1  A1_N  A1      VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -16,9 +17,10 @@ XNA1  A1_N  A1      VSS   VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.1
 *-------------------------------------------------------------------------------
 * Column select, SEL_N to the PMOS gates, SEL to the NMOS gates
 *-------------------------------------------------------------------------------
-* NAND3 N 0.6u P 0.3u: 2 um of pass PMOS gate (4 fF at 2.0 fF/um) plus the
-* SEL inverter, CSEL_EN to SEL_N 79 ps at ss_cold
-* SEL inverter P 0.6u N 0.3u: 1.2 um of pass NMOS gate, CSEL_EN to SEL 156 ps
+* NAND3 N 1.2u P 0.8u: 2 um of pass PMOS gate plus the SEL inverter and about 20 fF of
+* drawn select line. At N 0.6u P 0.3u SEL_N0 had reached only 0.33 V at SAE on the
+* extracted core at ss_cold, and the wide PMOS turns the mux off quickly at SAE.
+* SEL inverter P 1.2u N 0.6u: 1.2 um of pass NMOS gate and its drawn line
 * column 0: A1 = 0, A0 = 0
 XPS0A SEL_N0 CSEL_EN VDD  VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XPS0B SEL_N0 A1_N    VDD  VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u

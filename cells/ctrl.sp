@@ -54,7 +54,7 @@ XNDPD    DPRE   DPDN   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.
 XPDPD    DPRE   DPDN   VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ as the predecoder inverter
 XNDPDL   VSS    DPRE   VSS    VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ three more row NAND2 inputs
 XPDPDL   VDD    DPRE   VDD    VDD  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCDP     DPRE   VSS    cparasitic c=4f
+XCDP     DPRE   VSS    cparasitic c=4f  $ window trim
 
 * dummy row gate and wordline driver
 XNDRWA   DRWN   DPRE   DRW_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as the row NAND2
@@ -64,7 +64,10 @@ XPDRWB   DRWN   VDD    VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 XNDWL    DWL    DRWN   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPDWL    DWL    DRWN   VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the wordline driver
 
-* dummy wordline load: eight pass-gate gates and wire
+* dummy wordline load: six pass-gate gates and wire
+* Two gates fewer than a real row, and 4 fF on the dummy predecoder line against the real
+* line's 9 fF, so that SAE comes about 0.1 ns after the wordline at ss_cold. These two loads
+* are the trims of the development window.
 XDL0     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 XDL1     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 XDL2     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
@@ -81,7 +84,7 @@ XPRDB    RDEN   CLKB   RDE_M  VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad
 
 * SAE from the dummy wordline, ends with CLK
 * NAND2 rather than NAND3, and the wide SAE inverter: the dummy wordline to SAE is the
-* whole bitline development window, 70 to 90 mV at the weakest corner.
+* whole bitline development window, set for 70 to 90 mV at the weakest corner.
 XNSAEA   SAEN   DWL    SAE_M  VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSAEB   SAE_M  RDEN   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPSAEA   SAEN   DWL    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -21,9 +21,9 @@ XNA5  A5_N  A5    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 * Low predecoder, PL(2 A3 + A2)
 *-------------------------------------------------------------------------------
 * WLEN arrives last, so it switches the NMOS next to the output.
-* NAND3 N 1.2u P 0.5u: 65 ps falling, 115 ps rising at ss_cold (FO4 is 122 ps)
-* inverter P 2.4u N 1.0u: 9 fF of line and four NAND2 inputs, 85 ps rising,
-* 129 ps falling at ss_cold
+* NAND3 N 1.2u, P 0.5u (WLEN 1.2u): the wide WLEN PMOS and the inverter's 2u NMOS skew the
+* predecoder for a fast reset, because the dummy path ends the wordline pulse through it
+* inverter P 2.4u N 2u: 9 fF of line and four NAND2 inputs
 XPL0A PL_N0 WLEN  VDD   VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPL0B PL_N0 A3_N  VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPL0C PL_N0 A2_N  VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -117,7 +117,7 @@ XCPH3 PH3   VSS cparasitic c=9f
 *-------------------------------------------------------------------------------
 * Row NAND2, WL(r) from PL(r mod 4) and PH(r div 4)
 *-------------------------------------------------------------------------------
-* N 0.8u P 0.5u: the wordline inverter (1.7 um, 3.4 fF), 89 ps falling at ss_cold
+* N 0.8u P 1.0u: the wordline inverter; the wide PMOS for the fast reset
 XPR0A  WL_N0  PL0 VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPR0B  WL_N0  PH0 VDD   VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR0A  WL_N0  PL0 R0M   VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -201,8 +201,8 @@ XNR15B R15M   PH3 VSS   VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272
 *-------------------------------------------------------------------------------
 * Wordline drivers
 *-------------------------------------------------------------------------------
-* P 1.2u N 0.5u: 8 pass gates and 2.9 fF of Metal1, 61 ps rising at ss_cold,
-* WLEN to WL 0.30 ns rising and 0.40 ns falling
+* P 1.2u N 1.0u: 8 pass gates and 2.9 fF of Metal1. WLEN to WL 0.40 ns rising and
+* 0.20 ns falling at ss_cold (schematic read bench), so the wordline falls at about SAE.
 XPW0   WL0    WL_N0  VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNW0   WL0    WL_N0  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPW1   WL1    WL_N1  VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u

@@ -24,7 +24,9 @@ XMNF TAIL SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * latch node buffers
 * They keep the output stage off the latch nodes. Its own state otherwise loads OUTL and
 * OUTR unequally after each decision and shifted the next trip point by more than 1 mV.
-* N 0.4u P 0.2u: low threshold, so a common-mode dip of both nodes flips neither.
+* N 1.2u P 0.6u: low threshold, so a common-mode dip of both nodes flips neither, and wide
+* enough for about 8 fF of drawn wiring (P 0.2u left DOUT 2.6 ns late at ss_cold on the
+* first drawn core).
 XMNBL NL OUTL VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMPBL NL OUTL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNBR NR OUTR VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u

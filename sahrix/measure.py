@@ -307,28 +307,17 @@ def bitline_swing_mv(wave, pattern, vdd):
 def iavg_ua(wave, pattern):
     """Time average of i_vdd over the pattern's window of whole cycles."""
     start, stop = pattern.window
+    return charge_between(wave, start, stop) / (stop - start) * 1e6
+
+
+def charge_between(wave, start, stop):
+    """Charge drawn from VDD between start and stop, trapezoidal on the run's time points."""
     time = wave.time
     if start < time[0] - WINDOW_TOLERANCE or stop > time[-1] + WINDOW_TOLERANCE:
         raise WaveError(f"window {start * 1e9:g} to {stop * 1e9:g} ns lies outside "
                         f"the simulated {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
     start, stop = max(start, time[0]), min(stop, time[-1])
 
-    current = wave["i_vdd"]
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, current)], current[inside],
-                             [np.interp(stop, time, current)]))
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
-    return float(charge / (stop - start) * 1e6)
-
-
-def cycle_charge(wave, start, stop):
-    """Charge drawn from VDD between start and stop, trapezoidal on the run's time points."""
-    time = wave.time
-    if start < time[0] - WINDOW_TOLERANCE or stop > time[-1] + WINDOW_TOLERANCE:
-        raise WaveError(f"{start * 1e9:g} to {stop * 1e9:g} ns lies outside the simulated "
-                        f"{time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
-    start, stop = max(start, time[0]), min(stop, time[-1])
     current = wave["i_vdd"]
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
@@ -343,7 +332,7 @@ def access_energy_fj(wave, pattern, vdd, op):
     if op not in ("read", "write"):
         raise ValueError(f"op must be read or write, not {op!r}")
     start, stop = pattern.window
-    charges = [cycle_charge(wave, pattern.edge(index), pattern.edge(index) + pattern.period)
+    charges = [charge_between(wave, pattern.edge(index), pattern.edge(index) + pattern.period)
                for index, cycle in enumerate(pattern.cycles)
                if cycle.op == op and pattern.edge(index) >= start - WINDOW_TOLERANCE
                and pattern.edge(index) + pattern.period <= stop + WINDOW_TOLERANCE]
