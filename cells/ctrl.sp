@@ -66,7 +66,7 @@ XPDWL    DWL    DRWN   VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad
 
 * dummy wordline load: six pass-gate gates and wire
 * Two gates fewer than a real row, and 4 fF on the dummy predecoder line against the real
-* line's 9 fF, so that SAE comes about 0.1 ns after the wordline at ss_cold. These two loads
+* line's 9 fF, so that SAE comes about 0.15 ns after the wordline at ss_cold. These two loads
 * are the trims of the development window.
 XDL0     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 XDL1     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
