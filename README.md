@@ -26,18 +26,34 @@ hand-written SPICE on sg13_lv devices for 1.08 to 1.32 V, -40 to 85 C and a 200 
 
 ## 1. Results
 
-The sense timer has been redesigned since the table below was run. SAE now follows the dummy
-wordline directly, the dummy path ends the wordline pulse and turns the column mux off at about SAE
-in a read, and the row decoder is skewed for a fast reset (`doc/sense_timing.rst`). A scratch read
-bench of the slice on the schematic put the selected bitline's swing at about 1.2 to 1.5 times the
-differential at SAE, against a full-rail swing before. The march at tt on the schematic, with an
-earlier trim of the same timer, gave no bit error, 0.99 ns of access, 85 to 95 mV at SAE and 157 mV
-of bitline swing. The power bench at tt on the schematic gave 120.2 uA, 746 fJ a read and 697 fJ
-a write for the first cut, and 140.4 uA, 845 fJ and 839 fJ with the new timer and the widened
-select and output gates, above the 130 uA of row 6 (listed in `signoff/pending`). The core is
-drawn (`layout/core.py`) and passes DRC, LVS and extraction (643 fF of wiring, 5,005 um2), but its
-select spines couple into one bitline of each pair, so the slice benches still simulate the core's
-schematic. No whole sign-off run has been made on this state yet.
+The sense timer was redesigned after the first cut. SAE now follows the dummy wordline directly,
+the dummy path ends the wordline pulse and turns the column mux off at about SAE in a read, and the
+row decoder is skewed for a fast reset (`doc/sense_timing.rst`). The core is drawn
+(`layout/core.py`) and passes DRC, LVS and extraction (643 fF of wiring, 5,005 um2), but its select
+spines couple into one bitline of each pair, so the slice benches still simulate the core's
+schematic (listed in `signoff/pending`).
+
+The following table gives the figures of the whole clean-clone `.ci/run` of commit 5a512f0
+(SIGNOFF OPEN on both configurations, 3,986 s on 8 cores). Every figure is from the schematic.
+
+| Row of the specification | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| 1. Bit errors of the march | 0 | 0 | 0 | 0 | 0 | 0 |
+| 2. Read access, CLK to DOUT | 3.0 ns max | 0.97 ns | 1.54 ns | 0.72 ns | 1.24 ns | 1.26 ns |
+| 3. Least differential at SAE | 60 mV min | 85.8 mV | 75.5 mV | 103.6 mV | 79.2 mV | 81.4 mV |
+| Largest differential at SAE | | 95.3 mV | 83.1 mV | 111.8 mV | 86.1 mV | 89.6 mV |
+| Largest selected-bitline swing in a read | | 160 mV | 119 mV | 176 mV | 108 mV | 153 mV |
+| 7. Clocks to CAL_DONE | 8 max | 6 | 6 | 6 | 6 | 6 |
+
+At ss_cold the offset bench gave 8.47 mV of uncalibrated sigma and 3.16 mV calibrated (ratio 0.37
+against 0.60), with 8.07 mV the largest calibrated offset (25 mV max) and 1.95 ns the slowest
+decision time (project row, 2.4 ns max). At tt the calibrated sigma was 3.60 mV (stretch, 4 mV
+max). The power bench at tt gave 137.1 uA (130 uA max, open), 821 fJ a read and 825 fJ a write.
+The first cut, run again on the schematic while designing, gave 120.2 uA, 746 fJ a read and 697 fJ
+a write, with a full-rail bitline swing in every read.
+
+The read budget (`make budget`, model) now uses the circuit's own window, but it predicts 124 to
+170 mV at SAE, 1.6 to 1.9 times the march, because it leaves out the mux turning off before SAE.
 
 The table gives the first-cut figures:
 
