@@ -118,3 +118,107 @@ def test_coarse_tap_shifts_more_than_fine():
 def test_illegal_code_fails():
     with pytest.raises(IndexError):
         offset.predicted_trip_point(0.0, (3, 0))
+
+
+def test_source_levels_for_alter_are_numbers():
+    points = offset.side_pwl([-2.0, 4.0], "blb", 1.2).split()
+    assert points[:2] == ["0", "1.2"]
+    assert float(points[-1]) == pytest.approx(1.196)
+    assert points[::2] == offset.side_pwl([-2.0, 4.0], "blb").split()[::2]
+
+
+#-------------------------------------------------------------------------------
+# Reads in one session
+#-------------------------------------------------------------------------------
+
+def session_with(looks, ends):
+    session = offset.ReadSession(None, (0, 0), 10)
+    session.inputs = [float(cycle) for cycle in range(len(looks))]
+    session.looks, session.ends = looks, ends
+    return session
+
+
+def test_no_late_reads_when_look_and_end_agree():
+    assert session_with([False, True, True], [False, True, True]).late_reads(3) == []
+
+
+@pytest.mark.parametrize("looks, ends, late", [
+    ([False, True, False], [False, True, True], [2.0]),
+    ([True, True, False], [False, True, False], [0.0]),
+])
+def test_late_read_is_found_in_both_directions(looks, ends, late):
+    assert session_with(looks, ends).late_reads(3) == late
+
+
+def test_reads_past_the_count_are_not_checked():
+    assert session_with([False, True, True, False], [False, True, True, True]).late_reads(3) == []
+
+
+def test_read_without_an_end_fails():
+    with pytest.raises(SimulationError, match="end of only 1"):
+        session_with([False, True], [False]).late_reads(2)
+
+
+def test_session_has_room_for_the_longest_search():
+    # guess, bracket ends and halvings
+    assert offset.search_cycles(2) == 1 + 3 + offset.MAX_STEPS
+
+
+class FakeSession:
+    """A latch whose DOUT at the look and at the end of the cycle flip at their own offsets."""
+
+    look_mv = 3.1
+    end_mv = 3.1
+
+    def __init__(self, bench, code, cycles):
+        self.inputs, self.looks, self.ends = [], [], []
+
+    def read(self, dv_mv):
+        self.inputs.append(dv_mv)
+        self.looks.append(dv_mv > self.look_mv)
+        self.ends.append(dv_mv > self.end_mv)
+        return self.looks[-1], 0.9 * dv_mv
+
+    def finish(self):
+        pass
+
+    def decision_time(self, threshold_mv):
+        return 1.5
+
+    late_reads = offset.ReadSession.late_reads
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        pass
+
+
+class FakeBench:
+    def trip_point(self, *arguments, **options):
+        return offset.Bench.trip_point(self, *arguments, **options)
+
+
+def test_session_trip_point_when_look_and_end_agree(monkeypatch):
+    monkeypatch.setattr(offset, "ReadSession", FakeSession)
+    threshold, at_sae, decision = offset.session_trip_point(FakeBench(), (0, 0), 0.0, offset.UNCAL_STEP_MV,
+                                                            offset.UNCAL_WIDEN, decide=True)
+    assert abs(threshold - 3.1) <= offset.RESOLUTION_MV / 2
+    assert at_sae == pytest.approx(0.9 * threshold)
+    assert decision == 1.5
+
+
+@pytest.mark.parametrize("end_mv", [2.7, 3.5])
+def test_session_trip_point_with_a_late_read_is_searched_again(monkeypatch, end_mv, capsys):
+    monkeypatch.setattr(offset, "ReadSession", FakeSession)
+    monkeypatch.setattr(FakeSession, "end_mv", end_mv)
+    assert offset.session_trip_point(FakeBench(), (0, 0), 0.0, offset.UNCAL_STEP_MV, offset.UNCAL_WIDEN) is None
+    assert "searched again" in capsys.readouterr().err
+
+
+def test_session_trip_point_without_a_flip_fails(monkeypatch):
+    monkeypatch.setattr(offset, "ReadSession", FakeSession)
+    monkeypatch.setattr(FakeSession, "look_mv", 500.0)
+    monkeypatch.setattr(FakeSession, "end_mv", 500.0)
+    with pytest.raises(BisectionError):
+        offset.session_trip_point(FakeBench(), (0, 0), 0.0, offset.UNCAL_STEP_MV, offset.UNCAL_WIDEN)
