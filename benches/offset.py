@@ -21,9 +21,13 @@ from sahrix.bisection import BisectionError, SimulationError, find_offset_from, 
 RESOLUTION_MV = 0.5
 MAX_STEPS     = 10
 DECIDE_MV     = 1.0
-CAL_CYCLES    = 6
 RELEASE_NS    = 1.0
 CODES         = {(0, 0): 0, (0, 1): 1, (1, 0): 2}
+
+# calibration length
+# cal_ctrl sets CAL_DONE on the sixth CLK fall after reset at the latest (32.5 ns), and the
+# codes are read at 34.8 ns. Both ss_cold samples checked finished at 27.7 ns.
+CAL_CYCLES    = 5
 
 # cycle timing
 # A read needs no settling read before it, but its CLK edge waits 4 ns past the supply ramp
