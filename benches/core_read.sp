@@ -6,7 +6,7 @@ Sahrix core read: 60 mV at SAE, both polarities, every gate code
 .include ../cells/bitcell.sp
 .include ../cells/wdrv.sp
 .param vdd=1.2
-.param dv_source=67m
+.param dv_source=72m
 .csparam vdd={vdd}
 
 *-------------------------------------------------------------------------------
@@ -20,12 +20,15 @@ VDDB vddb     0 PWL(0 0 1n {vdd})
 *-------------------------------------------------------------------------------
 * Phases, 200 MHz, through kit buffers on the bench supply
 *-------------------------------------------------------------------------------
-* CLK rises at 2.5 ns + 5 ns k. PRE_N follows CLK, CSEL_EN opens 0.1 ns after it and
-* closes just ahead of SAE, as in the slice, and SAE rises 0.6 ns into the high phase.
+* CLK rises at 2.5 ns + 5 ns k and PRE_N with it. CSEL_EN opens 0.1 ns later and closes just
+* ahead of SAE, as in the slice, but the window is 1.4 ns, so that the data lines settle to the
+* source at every corner and the differential at SAE is the source's. PRE_N stays high past CLK
+* fall until SAE has fallen, 1.55 ns after it rose, because the drawn output stage takes about
+* 1 ns from SAE to a set SR latch at ss_cold.
 VCLK  clk_src  0 PULSE(0 {vdd} 2.475n 50p 50p 2.45n 5n)
-VPRE  pre_src  0 PULSE(0 {vdd} 2.475n 50p 50p 2.45n 5n)
-VCSEL csel_src 0 PULSE(0 {vdd} 2.575n 50p 50p 0.4n  5n)
-VSAE  sae_src  0 PULSE(0 {vdd} 3.075n 50p 50p 1.85n 5n)
+VPRE  pre_src  0 PULSE(0 {vdd} 2.475n 50p 50p 3.15n 5n)
+VCSEL csel_src 0 PULSE(0 {vdd} 2.575n 50p 50p 1.3n  5n)
+VSAE  sae_src  0 PULSE(0 {vdd} 4.025n 50p 50p 1.5n  5n)
 XBCK  clk     clk_src  vddb 0 sg13g2_buf_4
 XBPRE pre_n   pre_src  vddb 0 sg13g2_buf_4
 XBCS  csel_en csel_src vddb 0 sg13g2_buf_4
@@ -39,14 +42,14 @@ XBA0 a0 a_src vddb 0 sg13g2_buf_4
 XBA1 a1 a_src vddb 0 sg13g2_buf_4
 
 *-------------------------------------------------------------------------------
-* Gate codes, changed 0.5 ns into each precharge
+* Gate codes, changed 0.3 ns into each precharge
 *-------------------------------------------------------------------------------
 * Two reads a code (1 then 0): 00/00, VF left, VC left, VF right, VC right.
 * Code bits: SEL1 SEL0 = 00 VSS, 01 VF, 10 VC.
-VSL1 sell1_src 0 PWL(0 0 25.5n 0 25.55n {vdd} 35.5n {vdd} 35.55n 0)
-VSL0 sell0_src 0 PWL(0 0 15.5n 0 15.55n {vdd} 25.5n {vdd} 25.55n 0)
-VSR1 selr1_src 0 PWL(0 0 45.5n 0 45.55n {vdd})
-VSR0 selr0_src 0 PWL(0 0 35.5n 0 35.55n {vdd} 45.5n {vdd} 45.55n 0)
+VSL1 sell1_src 0 PWL(0 0 26n 0 26.05n {vdd} 36n {vdd} 36.05n 0)
+VSL0 sell0_src 0 PWL(0 0 16n 0 16.05n {vdd} 26n {vdd} 26.05n 0)
+VSR1 selr1_src 0 PWL(0 0 46n 0 46.05n {vdd})
+VSR0 selr0_src 0 PWL(0 0 36n 0 36.05n {vdd} 46n {vdd} 46.05n 0)
 XBL1 sell1 sell1_src vddb 0 sg13g2_buf_4
 XBL0 sell0 sell0_src vddb 0 sg13g2_buf_4
 XBR1 selr1 selr1_src vddb 0 sg13g2_buf_4
@@ -57,17 +60,17 @@ XBR0 selr0 selr0_src vddb 0 sg13g2_buf_4
 *-------------------------------------------------------------------------------
 * A read of 1 lowers BLB0 by dv_source and a read of 0 lowers BL0. Cycle 0 reads a 0.
 VBLS  bls  0 PWL(0 {vdd-dv_source}
-+ 5.5n {vdd-dv_source} 5.55n {vdd} 10.5n {vdd} 10.55n {vdd-dv_source}
-+ 15.5n {vdd-dv_source} 15.55n {vdd} 20.5n {vdd} 20.55n {vdd-dv_source}
-+ 25.5n {vdd-dv_source} 25.55n {vdd} 30.5n {vdd} 30.55n {vdd-dv_source}
-+ 35.5n {vdd-dv_source} 35.55n {vdd} 40.5n {vdd} 40.55n {vdd-dv_source}
-+ 45.5n {vdd-dv_source} 45.55n {vdd} 50.5n {vdd} 50.55n {vdd-dv_source})
++ 6n {vdd-dv_source} 6.05n {vdd} 11n {vdd} 11.05n {vdd-dv_source}
++ 16n {vdd-dv_source} 16.05n {vdd} 21n {vdd} 21.05n {vdd-dv_source}
++ 26n {vdd-dv_source} 26.05n {vdd} 31n {vdd} 31.05n {vdd-dv_source}
++ 36n {vdd-dv_source} 36.05n {vdd} 41n {vdd} 41.05n {vdd-dv_source}
++ 46n {vdd-dv_source} 46.05n {vdd} 51n {vdd} 51.05n {vdd-dv_source})
 VBLBS blbs 0 PWL(0 {vdd}
-+ 5.5n {vdd} 5.55n {vdd-dv_source} 10.5n {vdd-dv_source} 10.55n {vdd}
-+ 15.5n {vdd} 15.55n {vdd-dv_source} 20.5n {vdd-dv_source} 20.55n {vdd}
-+ 25.5n {vdd} 25.55n {vdd-dv_source} 30.5n {vdd-dv_source} 30.55n {vdd}
-+ 35.5n {vdd} 35.55n {vdd-dv_source} 40.5n {vdd-dv_source} 40.55n {vdd}
-+ 45.5n {vdd} 45.55n {vdd-dv_source} 50.5n {vdd-dv_source} 50.55n {vdd})
++ 6n {vdd} 6.05n {vdd-dv_source} 11n {vdd-dv_source} 11.05n {vdd}
++ 16n {vdd} 16.05n {vdd-dv_source} 21n {vdd-dv_source} 21.05n {vdd}
++ 26n {vdd} 26.05n {vdd-dv_source} 31n {vdd-dv_source} 31.05n {vdd}
++ 36n {vdd} 36.05n {vdd-dv_source} 41n {vdd-dv_source} 41.05n {vdd}
++ 46n {vdd} 46.05n {vdd-dv_source} 51n {vdd-dv_source} 51.05n {vdd})
 RBL  bls  bl0  3k
 RBLB blbs blb0 3k
 

@@ -31,17 +31,24 @@ XPWEFB   WEF    CAL    WEF_M  VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad
 XNWFI    WEFB   WEF    VSS    VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XPWFI    WEFB   WEF    VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* dummy wordline enable, a copy of the WLEN gate and its load
+* dummy wordline enable, a copy of the WLEN gate and its load, then the window trim
+* DWLEN starts the dummy path and ends the wordline pulse, so a delay here moves the wordline's
+* fall, CSEL_EN's fall and SAE together. On the extracted core the wordline pulse of the bare
+* copy (0.1 ns at tt) gave 27 mV at SAE at tt and 22 mV at ss_cold. The gate capacitor on DENN
+* slows its fall: 1.3u x 1u of gate gives 81 mV at ss_cold, 91 at sf_cold, 98 at fs_hot,
+* 106 at tt and 124 at ff_hot in a two-read slice bench on the extracted core (4u x 1u gave
+* 182 mV at ss_cold). A MOS gate rather than a wire estimate, so that it tracks the oxide.
 XNDENA   DENN   ACT    DEN_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as the WLEN NAND3
 XNDENB   DEN_M  VDD    DEN_K  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNDENC   DEN_K  VDD    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XPDENA   DENN   ACT    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPDENB   DENN   VDD    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPDENC   DENN   VDD    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNDEN    DWLEN  DENN   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPDEN    DWLEN  DENN   VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ as the WLEN driver
-XNDENL   VSS    DWLEN  VSS    VSS  sg13_lv_nmos w=8.4u l=0.13u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u  $ seven more predecoder NAND3 inputs
-XPDENL   VDD    DWLEN  VDD    VDD  sg13_lv_pmos w=8.4u l=0.13u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u
+XNDCT    VSS    DENN   VSS    VSS  sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ window trim
+XNDEN    DWLEN  DENN   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPDEN    DWLEN  DENN   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ the WLEN driver at a quarter
+XNDENL   VSS    DWLEN  VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ one more predecoder NAND3 input
+XPDENL   VDD    DWLEN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * dummy predecoder, a copy of one rowdec predecoder and its line
 XNDPDA   DPDN   DWLEN  DPD_M  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the rowdec predecoder NAND3
@@ -50,11 +57,11 @@ XNDPDC   DPD_K  VDD    VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad
 XPDPDA   DPDN   DWLEN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPDPDB   DPDN   VDD    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDPDC   DPDN   VDD    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNDPD    DPRE   DPDN   VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPDPD    DPRE   DPDN   VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ as the predecoder inverter
-XNDPDL   VSS    DPRE   VSS    VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ three more row NAND2 inputs
-XPDPDL   VDD    DPRE   VDD    VDD  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCDP     DPRE   VSS    cparasitic c=4f  $ window trim
+XNDPD    DPRE   DPDN   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPDPD    DPRE   DPDN   VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ the predecoder inverter at half
+XNDPDL   VSS    DPRE   VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ one more row NAND2 input
+XPDPDL   VDD    DPRE   VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCDP     DPRE   VSS    cparasitic c=2f  $ dummy predecoder line
 
 * dummy row gate and wordline driver
 XNDRWA   DRWN   DPRE   DRW_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as the row NAND2
@@ -66,8 +73,7 @@ XPDWL    DWL    DRWN   VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad
 
 * dummy wordline load: six pass-gate gates and wire
 * Two gates fewer than a real row, and 4 fF on the dummy predecoder line against the real
-* line's 9 fF, so that SAE comes about 0.15 ns after the wordline at ss_cold. These two loads
-* are the trims of the development window.
+* line's 9 fF. The development window itself is set by the trim on DENN.
 XDL0     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 XDL1     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
 XDL2     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u

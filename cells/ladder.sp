@@ -3,21 +3,31 @@
 *-------------------------------------------------------------------------------
 .subckt ladder SELL1 SELL0 SELR1 SELR0 VGL VGR VDD VSS
 
-* divider, 147 kOhm
-* About 8 uA at 1.2 V. The taps are fixed fractions of VDD (VF = VDD/45, VC = 2 VDD/45).
+* divider, 294 kOhm
+* About 4 uA at 1.2 V. The taps are fixed fractions of VDD (VF = VDD/45, VC = 2 VDD/45).
 * At ss_cold the budget's block benches give 4.7 mV of trip-point shift for VF (0.6 sigma of the
-* untrimmed latch) and 9.9 mV for VC (1.3 sigma).
-XRB  VF  VSS VSS rppd w=0.5u l=6u
-XRM  VC  VF  VSS rppd w=0.5u l=6u
-XRT1 VC  N1  VSS rppd w=0.5u l=33.5u
-XRT2 N1  N2  VSS rppd w=0.5u l=33.5u
-XRT3 N2  N3  VSS rppd w=0.5u l=33.5u
-XRT4 N3  N4  VSS rppd w=0.5u l=33.5u
-XRT5 N4  N5  VSS rppd w=0.5u l=33.5u
-XRT6 N5  N6  VSS rppd w=0.5u l=33.5u
-XRT7 N6  N7  VSS rppd w=0.5u l=33.5u
-XRT8 N7  VDD VSS rppd w=0.5u l=33.5u
-
+* untrimmed latch) and 9.9 mV for VC (1.3 sigma). Every unit is doubled against the first cut's
+* 147 kOhm, which drew 8 uA of the supply current.
+XRB1 NF  VSS VSS rppd w=0.5u l=6u
+XRB2 VF  NF  VSS rppd w=0.5u l=6u
+XRM1 NC  VF  VSS rppd w=0.5u l=6u
+XRM2 VC  NC  VSS rppd w=0.5u l=6u
+XRT1  N1  VC  VSS rppd w=0.5u l=33.5u
+XRT2  N2  N1  VSS rppd w=0.5u l=33.5u
+XRT3  N3  N2  VSS rppd w=0.5u l=33.5u
+XRT4  N4  N3  VSS rppd w=0.5u l=33.5u
+XRT5  N5  N4  VSS rppd w=0.5u l=33.5u
+XRT6  N6  N5  VSS rppd w=0.5u l=33.5u
+XRT7  N7  N6  VSS rppd w=0.5u l=33.5u
+XRT8  N8  N7  VSS rppd w=0.5u l=33.5u
+XRT9  N9  N8  VSS rppd w=0.5u l=33.5u
+XRT10 N10 N9  VSS rppd w=0.5u l=33.5u
+XRT11 N11 N10 VSS rppd w=0.5u l=33.5u
+XRT12 N12 N11 VSS rppd w=0.5u l=33.5u
+XRT13 N13 N12 VSS rppd w=0.5u l=33.5u
+XRT14 N14 N13 VSS rppd w=0.5u l=33.5u
+XRT15 N15 N14 VSS rppd w=0.5u l=33.5u
+XRT16 VDD N15 VSS rppd w=0.5u l=33.5u
 * tap decoupling
 XCF VF  VSS cap_cmim w=6u l=6u
 XCC VC  VSS cap_cmim w=6u l=6u

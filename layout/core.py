@@ -217,16 +217,16 @@ PASS = [("XMPL", "OUTL", "VGL", "DL", 1.0, 0.2),
 FOOTER = ("XMNF", "TAIL", "SAE", "VSS", 2.0, 0.13)
 BUFFER_N = [("XMNBL", "NL", "OUTL", "VSS", 1.2, 0.13), ("XMNBR", "NR", "OUTR", "VSS", 1.2, 0.13)]
 BUFFER_P = [("XMPBL", "NL", "OUTL", "VDD", 0.6, 0.13), ("XMPBR", "NR", "OUTR", "VDD", 0.6, 0.13)]
-OUTPUT_N = [("XMNS1", "SETN", "NR", "SETM", 0.8, 0.13), ("XMNS2", "SETM", "SAE", "VSS", 0.8, 0.13),
-            ("XMNT1", "RSTN", "NL", "RSTM", 0.8, 0.13), ("XMNT2", "RSTM", "SAE", "VSS", 0.8, 0.13),
-            ("XMNQ1", "Q", "SETN", "QM", 0.8, 0.13), ("XMNQ2", "QM", "QB", "VSS", 0.8, 0.13),
-            ("XMNB1", "QB", "RSTN", "QBM", 0.8, 0.13), ("XMNB2", "QBM", "Q", "VSS", 0.8, 0.13),
-            ("XMNO", "DOUT", "QB", "VSS", 0.5, 0.13)]
+OUTPUT_N = [("XMNS1", "SETN", "NR", "SETM", 1.6, 0.13), ("XMNS2", "SETM", "SAE", "VSS", 1.6, 0.13),
+            ("XMNT1", "RSTN", "NL", "RSTM", 1.6, 0.13), ("XMNT2", "RSTM", "SAE", "VSS", 1.6, 0.13),
+            ("XMNQ1", "Q", "SETN", "QM", 1.6, 0.13), ("XMNQ2", "QM", "QB", "VSS", 1.6, 0.13),
+            ("XMNB1", "QB", "RSTN", "QBM", 1.6, 0.13), ("XMNB2", "QBM", "Q", "VSS", 1.6, 0.13),
+            ("XMNO", "DOUT", "QB", "VSS", 1.0, 0.13)]
 OUTPUT_P = [("XMPS1", "SETN", "NR", "VDD", 0.6, 0.13), ("XMPS2", "SETN", "SAE", "VDD", 0.6, 0.13),
             ("XMPT1", "RSTN", "NL", "VDD", 0.6, 0.13), ("XMPT2", "RSTN", "SAE", "VDD", 0.6, 0.13),
-            ("XMPQ1", "Q", "SETN", "VDD", 0.6, 0.13), ("XMPQ2", "Q", "QB", "VDD", 0.6, 0.13),
-            ("XMPB1", "QB", "RSTN", "VDD", 0.6, 0.13), ("XMPB2", "QB", "Q", "VDD", 0.6, 0.13),
-            ("XMPO", "DOUT", "QB", "VDD", 1.0, 0.13)]
+            ("XMPQ1", "Q", "SETN", "VDD", 1.2, 0.13), ("XMPQ2", "Q", "QB", "VDD", 0.6, 0.13),
+            ("XMPB1", "QB", "RSTN", "VDD", 1.2, 0.13), ("XMPB2", "QB", "Q", "VDD", 0.6, 0.13),
+            ("XMPO", "DOUT", "QB", "VDD", 2.0, 0.13)]
 SELECT_N = [("XNL1", "GLS", "SELL1", "VSS", 0.15, 0.13), ("XNL0", "GLS", "SELL0", "VSS", 0.15, 0.13),
             ("XSLS", "VGL", "GLS", "VSS", 0.3, 0.13), ("XSLF", "VGL", "SELL0", "VF", 0.3, 0.13),
             ("XSLC", "VGL", "SELL1", "VC", 0.3, 0.13),
@@ -307,9 +307,13 @@ def resistor(x, y, length, left, right):
         heads.append((net, end, y + 0.25))
 
 
-STRIPS = [(6.0, "VSS", "VF"), (6.0, "VC", "VF"),
-          (33.5, "VC", "N1"), (33.5, "N2", "N1"), (33.5, "N2", "N3"), (33.5, "N4", "N3"),
-          (33.5, "N4", "N5"), (33.5, "N6", "N5"), (33.5, "N6", "N7"), (33.5, "VDD", "N7")]
+# Serpentine from VSS to VDD: two 6 um units below VF, two between VF and VC, sixteen 33.5 um
+# units above, each strip's heads joined to the next one's on the side they share.
+TOP_NODES = ["VC"] + [f"N{index}" for index in range(1, 16)] + ["VDD"]
+STRIPS = [(6.0, "VSS", "NF"), (6.0, "VF", "NF"), (6.0, "VF", "NC"), (6.0, "VC", "NC")]
+for index in range(1, 17):
+    lower, upper = TOP_NODES[index - 1], TOP_NODES[index]
+    STRIPS.append((33.5, lower, upper) if index % 2 else (33.5, upper, lower))
 
 for index, (length, left, right) in enumerate(STRIPS):
     resistor(LADDER_X, 1.0 + index * STRIP, length, left, right)
@@ -490,30 +494,42 @@ for offset, (left, right) in ((0.7, ("OUTL", "OUTR")), (5.82, ("DL", "DLB")), (1
                               (3.5, ("NL", "NR"))):
     claim(left, AXIS - offset)
     claim(right, AXIS + offset)
-claim("PRE_N", AXIS)
 claim("TAIL", AXIS)
 claim("SAE", AXIS - 1.2)
 claim("SAE", AXIS + 1.2)
 
-# column selects between the columns' own bitlines, their complements in the gaps
+# Column selects between the columns' own bitlines, so that each sees one select at one pitch.
 for column in range(4):
     claim("SEL%d" % column, COLUMN_X + column * COLUMN + TERMINAL)
-for column, x in enumerate((-2.94, -2.26, 2.26, 2.94)):
-    claim("SEL_N%d" % column, AXIS + x)
 
-# The data-line spines are fenced on both sides: a VDD shield towards the bitlines and a slot that
-# is kept empty outside, so that they see the same neighbours.
+# Every bitline spine has a VDD shield one pitch outside it, so that a bitline and its complement
+# each see their select on one side and a quiet rail on the other. The outermost two shields also
+# fence the data lines towards the bitlines. A switching line in a gap between columns couples into
+# one bitline of a pair only (10.9 fF of SEL_N against 0.3 fF on the first drawing), which a read
+# takes as an offset.
 SHIELD = 4.86
+BITLINE_SHIELDS = []
+for column in range(4):
+    BITLINE_SHIELDS.append(COLUMN_X + column * COLUMN - TRACK)
+    BITLINE_SHIELDS.append(COLUMN_X + column * COLUMN + 2 * TERMINAL + TRACK)
+assert abs(BITLINE_SHIELDS[0] - (AXIS - SHIELD)) < 1e-9 and abs(BITLINE_SHIELDS[-1] - (AXIS + SHIELD)) < 1e-9
+taken.extend(BITLINE_SHIELDS)
+
+# Outside the fences: a slot kept empty beside each data line, then PRE_N as a mirrored pair and
+# the select complements, SEL_N0 and SEL_N1 left and SEL_N2 and SEL_N3 right. PRE_N is still
+# during a read and so screens each data line from the selects beyond it.
 for side in (-1, 1):
-    taken.append(AXIS + side * SHIELD)
     taken.append(AXIS + side * 6.3)
+    claim("PRE_N", AXIS + side * 6.78)
+for column, x in enumerate((-7.74, -7.26, 7.26, 7.74)):
+    claim("SEL_N%d" % column, AXIS + x)
 
 # capacitor plates
 for name, net, size, x in CAPS:
     claim(net, x + size - 1.0)
     local.add((net, x + size - 1.0))
     taken.append(x + size / 2)
-# ladder ends: the left heads run left, the short strips' right heads run right
+# ladder ends: the left heads run left, and the VF heads of the short strips run right
 claim("VDD", 0.4)
 claim("VSS", 0.88)
 claim("VC", 1.36)
@@ -539,6 +555,7 @@ for net in sorted(rows_of, key=lambda n: (-len(rows_of[n]), n)):
 # Wiring: stubs on Metal2, tracks on Metal3, spines on Metal4
 # ------------------------------------------------------------------------------
 reach = {}   # net: [ymin, ymax] of its spine
+CROSSING = ("SEL_N", "PRE_N", "CSEL_EN", "A0", "A1", "S0M", "S1M", "S2M", "S3M")
 
 
 def touch(net, y):
@@ -568,6 +585,11 @@ for row in rows:
             via23(x, track_y)
             xs = xs + [x]
         ends = xs + joined
+
+        # A switching track that crosses the column block crosses all of it, so that it crosses
+        # every bitline and its complement alike.
+        if net.startswith(CROSSING) and min(ends) < BITLINE_SHIELDS[-1] and max(ends) > BITLINE_SHIELDS[0]:
+            ends += [BITLINE_SHIELDS[0], BITLINE_SHIELDS[-1]]
 
         # a pair's tracks are mirror images, each as long as the longer of the two
         partner = MIRROR.get(net)
@@ -659,11 +681,11 @@ for net, xs in spines.items():
         box(METAL4, x - 0.1, bottom - 0.15, x + 0.1, top + 0.15)
         lines.append((net, x, bottom - 0.15, top + 0.15))
 
-# data-line shields over the column rows, tied to the VDD tracks they cross
+# bitline and data-line shields from the data-line precharge to the top of the bitlines, tied to the
+# VDD tracks they cross
 first = [row for row in rows if row.name == "data_precharge"][0]
-shield_top = max(reach["DL"][1], reach["DLB"][1]) + 0.15
-for side in (-1, 1):
-    x = AXIS + side * SHIELD
+shield_top = rows[-1].channel_top + 0.8 + 0.15
+for x in BITLINE_SHIELDS:
     box(METAL4, x - 0.1, first.track["VDD"] - 0.15, x + 0.1, shield_top)
     lines.append(("VDD", x, first.track["VDD"] - 0.15, shield_top))
     for row in rows:

@@ -11,3 +11,9 @@ build/gds/core.gds: layout/core.py
 
 layout-plot: build/gds/core.gds
 	klayout -zz -r layout/plot.py
+
+# extraction of the drawn core and the capacitance balance of its pairs
+.PHONY: pairs
+pairs: build/gds/core.gds
+	signoff extract signoff/sahrix_core.toml core
+	$(PYTHON) layout/pairs.py build/extracted/core.spice
