@@ -21,13 +21,9 @@ from sahrix.bisection import BisectionError, SimulationError, find_offset_from, 
 RESOLUTION_MV = 0.5
 MAX_STEPS     = 10
 DECIDE_MV     = 1.0
+CAL_CYCLES    = 6
 RELEASE_NS    = 1.0
 CODES         = {(0, 0): 0, (0, 1): 1, (1, 0): 2}
-
-# calibration length
-# cal_ctrl sets CAL_DONE on the sixth CLK fall after reset at the latest (32.5 ns), and the
-# codes are read at 34.8 ns. Both ss_cold samples checked finished at 27.7 ns.
-CAL_CYCLES    = 5
 
 # cycle timing
 # A read needs no settling read before it, but its CLK edge waits 4 ns past the supply ramp
@@ -38,11 +34,6 @@ PERIOD_NS     = 5.0
 FIRST_NS      = 5.0
 READ_CYCLES   = 1
 DECIDE_CYCLES = 2
-
-# look at DOUT in a session
-# A session sets the next input 0.5 ns after CLK falls, so the search steps on DOUT 0.1 ns
-# before that and checks it against DOUT at the end of the cycle in the next resume.
-LOOK_NS       = 0.4
 
 # search steps
 # Both steps sit just under a power of two times the resolution, so the halving after the
@@ -138,24 +129,14 @@ def data_line_load(slice_path=ROOT / "cells" / "slice.sp"):
     return "\n".join(lines) + "\n"
 
 
-def side_pwl(dv_by_cycle, side, vdd=None):
-    """Source voltages for each cycle; they change 0.5 ns after CLK falls, inside the precharge.
-
-    Without vdd the levels are deck expressions, with it numbers for alter.
-    """
-    def level(dv_mv):
-        drop = lowered(dv_mv, side) / 1000
-        return "{vdd-%g}" % drop if vdd is None else "%.12g" % (vdd - drop)
-
-    points = ["0", level(dv_by_cycle[0])]
+def side_pwl(dv_by_cycle, side):
+    """Source voltages for each cycle; they change 0.5 ns after CLK falls, inside the precharge."""
+    points = ["0", "{vdd-%g}" % (lowered(dv_by_cycle[0], side) / 1000)]
     for cycle, dv in enumerate(dv_by_cycle[1:], start=1):
-        start = input_change_ns(cycle)
-        points += [f"{start}n", level(dv_by_cycle[cycle - 1]), f"{start + 0.05}n", level(dv)]
+        start = FIRST_NS + (cycle - 1) * PERIOD_NS + PERIOD_NS / 2 + 0.5
+        points += [f"{start}n", "{vdd-%g}" % (lowered(dv_by_cycle[cycle - 1], side) / 1000),
+                   f"{start + 0.05}n", "{vdd-%g}" % (lowered(dv, side) / 1000)]
     return " ".join(points)
-
-
-def input_change_ns(cycle):
-    return FIRST_NS + (cycle - 1) * PERIOD_NS + PERIOD_NS / 2 + 0.5
 
 
 def lowered(dv_mv, side):
@@ -200,7 +181,6 @@ class Bench:
         self.cosim = self.cosim_definition()
         self.column = column_load() + data_line_load()
         self.runs = 0
-        self.reads = 0
 
     def cosim_definition(self):
         image = ROOT / "build" / "rtl" / "cal_ctrl_cosim.vvp"
@@ -215,14 +195,13 @@ class Bench:
             raise SimulationError("rtl/cal_ctrl_cosim.sp does not name $ROOT/build/rtl/cal_ctrl_cosim.vvp")
         return text.replace("$ROOT/build/rtl/cal_ctrl_cosim.vvp", "./cal_ctrl.vvp")
 
-    def deck(self, title, dv_by_cycle, drive, stop_ns, measures=None):
-        """A deck that runs and measures in its own control section, or without one for a session."""
+    def deck(self, title, dv_by_cycle, drive, stop_ns, measures):
         bench = BENCH.format(vdd="vdd", first=FIRST_NS - 0.025, half=PERIOD_NS / 2 - 0.05, period=PERIOD_NS,
                              column=self.column, bl_pwl=side_pwl(dv_by_cycle, "bl"),
                              blb_pwl=side_pwl(dv_by_cycle, "blb"))
-        control = [] if measures is None else [".control", "run", *measures, ".endc"]
         return "\n".join([f"Sahrix offset bench: {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                          self.cosim, bench, drive, f".tran 10p {stop_ns}n 0 20p uic", *control, ".end", ""])
+                          self.cosim, bench, drive, f".tran 10p {stop_ns}n 0 20p uic",
+                          ".control", "run", *measures, ".endc", ".end", ""])
 
     def simulate(self, title, dv_by_cycle, drive, stop_ns, measures, names):
         self.runs += 1
@@ -246,20 +225,16 @@ class Bench:
                     "let dv_lines = v(dl) - v(dlb)",
                     f"meas tran dv_sae find dv_lines when v(sae)={0.1 * self.vdd} rise=1 td={edge}n",
                     "print dout_end dv_sae"]
-        self.reads += 1
         values = self.simulate(f"read at {dv_mv:g} mV", [dv_mv] * READ_CYCLES, self.forced(*code), stop, measures,
                                ["dout_end", "dv_sae"])
         return values["dout_end"] > self.vdd / 2, 1000 * values["dv_sae"]
 
-    def trip_point(self, code, start_mv=0.0, step_mv=UNCAL_STEP_MV, max_widenings=UNCAL_WIDEN, read=None):
-        """(source differential, differential at SAE) in mV where the decision flips, at a fixed gate code.
-
-        Each read is a run of its own unless read is given.
-        """
+    def trip_point(self, code, start_mv=0.0, step_mv=UNCAL_STEP_MV, max_widenings=UNCAL_WIDEN):
+        """(source differential, differential at SAE) in mV where the decision flips, at a fixed gate code."""
         reads = {}
 
         def decide(dv_mv):
-            reads[dv_mv] = read(dv_mv) if read else self.read(dv_mv, code)
+            reads[dv_mv] = self.read(dv_mv, code)
             return reads[dv_mv][0]
 
         threshold, widenings = find_offset_from(decide, start_mv, step_mv, RESOLUTION_MV, MAX_STEPS, max_widenings)
@@ -293,186 +268,26 @@ class Bench:
         self.runs += 1
         wave_name = f"run{self.runs:03d}.wave"
         measures = ["set wr_singlescale", "set wr_vecnames", f"wrdata {wave_name} v(clk) v(dout)"]
-        inputs = decision_inputs(threshold_mv)
+        inputs = [threshold_mv - DECIDE_MV] * (DECIDE_CYCLES - 1) + [threshold_mv + DECIDE_MV]
         ngspice.run(self.deck("decision time", inputs, self.forced(*code), stop, measures), self.folder,
                     f"run{self.runs:03d}")
-        return decision_from_wave(self.folder / wave_name, edge, stop, self.vdd)
-
-
-def decision_inputs(threshold_mv):
-    return [threshold_mv - DECIDE_MV] * (DECIDE_CYCLES - 1) + [threshold_mv + DECIDE_MV]
-
-
-def decision_from_wave(path, edge_ns, stop_ns, vdd):
-    """CLK rise near edge_ns to DOUT rise before stop_ns, in ns; a whole period if DOUT never rises."""
-    wave = measure.read_wave(path, ("time", "clk", "dout"))
-    clock = measure.first_crossing(wave, "clk", vdd / 2, "rise", (edge_ns - 0.5) * 1e-9, stop_ns * 1e-9)
-    if clock is None:
-        raise SimulationError("no CLK edge in the decision-time read")
-    if wave.at("dout", clock) > vdd / 2:
-        raise SimulationError(f"DOUT was 1 after a read {DECIDE_MV:g} mV below the trip point")
-    arrival = measure.first_crossing(wave, "dout", vdd / 2, "rise", clock, stop_ns * 1e-9)
-    return PERIOD_NS if arrival is None else 1e9 * (arrival - clock)
-
-
-#-------------------------------------------------------------------------------
-# Reads in one transient
-#-------------------------------------------------------------------------------
-
-class ReadSession:
-    """Reads at one gate code, one a cycle, in one ngspice transient that is paused after each.
-
-    The next input is set 0.5 ns after CLK falls, before the end of the cycle where a lone run
-    samples DOUT, so the search goes on from DOUT at LOOK_NS after CLK falls. DOUT at the end of
-    the cycle is taken in the next resume, and late_reads lists the reads where the two differ.
-    """
-
-    def __init__(self, bench, code, cycles):
-        self.bench = bench
-        self.code = code
-        self.cycles = cycles
-        self.inputs = []
-        self.looks = []
-        self.ends = []
-        self.session = None
-
-    def edge_ns(self, cycle):
-        return FIRST_NS + cycle * PERIOD_NS
-
-    def advance(self, stop_ns, measures, names):
-        """Runs on to just past stop_ns and returns the measures taken there."""
-        commands = ["delete all", f"stop when time gt {stop_ns}n", "resume", *measures, "print " + " ".join(names)]
-        return read_results(self.session.command(*commands), names)
-
-    def read(self, dv_mv):
-        """(DOUT is 1 at the look, V(DL)-V(DLB) at SAE in mV) for a read at dv_mv in the next cycle."""
-        cycle = len(self.inputs)
-        if cycle == self.cycles:
-            raise SimulationError(f"the session at code {self.code[0]}{self.code[1]} has room for {self.cycles} reads")
-        self.inputs.append(dv_mv)
-        self.bench.reads += 1
-        edge = self.edge_ns(cycle)
-        vdd = self.bench.vdd
-
-        if self.session is None:
-            self.bench.runs += 1
-            stop = self.edge_ns(self.cycles + 1)
-            deck = self.bench.deck(f"reads at code {self.code[0]}{self.code[1]}", [dv_mv], self.bench.forced(*self.code),
-                                   stop)
-            self.session = ngspice.Session(deck, self.bench.folder, f"run{self.bench.runs:03d}")
-            read_results(self.session.opening + self.session.command("set noaskquit"), [])
-        else:
-            self.session.command(*(f"alter @{source}[pwl] = [ {side_pwl(self.inputs, side, vdd)} ]"
-                                   for source, side in (("vbls", "bl"), ("vblbs", "blb"))))
-
-        measures = [f"meas tran dout_look find v(dout) at={edge + PERIOD_NS / 2 + LOOK_NS}n",
-                    "let dv_lines = v(dl) - v(dlb)",
-                    f"meas tran dv_sae find dv_lines when v(sae)={0.1 * vdd} rise=1 td={edge}n"]
-        names = ["dout_look", "dv_sae"]
-        if cycle:
-            measures.append(f"meas tran dout_end find v(dout) at={edge - 0.2}n")
-            names.append("dout_end")
-        values = self.advance(edge + PERIOD_NS / 2 + LOOK_NS, measures, names)
-
-        if cycle:
-            self.ends.append(values["dout_end"] > vdd / 2)
-        self.looks.append(values["dout_look"] > vdd / 2)
-        return self.looks[-1], 1000 * values["dv_sae"]
-
-    def finish(self):
-        """DOUT at the end of the last read's cycle."""
-        end = self.edge_ns(len(self.inputs)) - 0.2
-        values = self.advance(end, [f"meas tran dout_end find v(dout) at={end}n"], ["dout_end"])
-        self.ends.append(values["dout_end"] > self.bench.vdd / 2)
-
-    def late_reads(self, count):
-        """Inputs (mV) of the first count reads whose DOUT at the end of the cycle differs from the look."""
-        if len(self.ends) < count:
-            raise SimulationError(f"{count} reads at code {self.code[0]}{self.code[1]} but DOUT at the end of only "
-                                  f"{len(self.ends)}")
-        return [self.inputs[cycle] for cycle in range(count) if self.looks[cycle] != self.ends[cycle]]
-
-    def decision_time(self, threshold_mv):
-        """As Bench.decision_time, in the two cycles after the search."""
-        for dv_mv in decision_inputs(threshold_mv):
-            self.read(dv_mv)
-        edge = self.edge_ns(len(self.inputs) - 1)
-        stop = edge + PERIOD_NS
-        wave_name = f"{Path(self.session.log.name).stem}.wave"
-        self.session.command("delete all", f"stop when time gt {stop}n", "resume",
-                             "set wr_singlescale", "set wr_vecnames", f"wrdata {wave_name} v(clk) v(dout)")
-        return decision_from_wave(self.bench.folder / wave_name, edge, stop, self.bench.vdd)
-
-    def close(self):
-        if self.session is not None:
-            self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *error):
-        self.close()
-
-
-def search_cycles(max_widenings):
-    """Reads a search can take: the guess, the bracket ends and the halvings."""
-    return 1 + (max_widenings + 1) + MAX_STEPS
-
-
-def session_trip_point(bench, code, start_mv, step_mv, max_widenings, decide=False):
-    """(trip point, differential at SAE, decision time or None) from one session.
-
-    Returns None where a read's DOUT changed after the look, so that the search is made again a
-    run per read.
-    """
-    cycles = search_cycles(max_widenings) + (DECIDE_CYCLES if decide else 0)
-    with ReadSession(bench, code, cycles) as session:
-        try:
-            threshold, at_sae = bench.trip_point(code, start_mv, step_mv, max_widenings, read=session.read)
-        except BisectionError:
-            session.finish()
-            if late_search(code, session.late_reads(len(session.inputs))):
-                return None
-            raise
-        searched = len(session.inputs)
-        if decide:
-            decision = session.decision_time(threshold)
-        else:
-            decision = None
-            session.finish()
-        if late_search(code, session.late_reads(searched)):
-            return None
-    return threshold, at_sae, decision
-
-
-def late_search(code, inputs):
-    if inputs:
-        print(f"offset: code {code[0]}{code[1]}: DOUT changed after the look at "
-              f"{', '.join(f'{dv:g}' for dv in inputs)} mV, searched again a run per read", file=sys.stderr)
-    return bool(inputs)
+        wave = measure.read_wave(self.folder / wave_name, ("time", "clk", "dout"))
+        clock = measure.first_crossing(wave, "clk", self.vdd / 2, "rise", (edge - 0.5) * 1e-9, stop * 1e-9)
+        if clock is None:
+            raise SimulationError("no CLK edge in the decision-time run")
+        if wave.at("dout", clock) > self.vdd / 2:
+            raise SimulationError(f"DOUT was 1 after a read {DECIDE_MV:g} mV below the trip point")
+        arrival = measure.first_crossing(wave, "dout", self.vdd / 2, "rise", clock, stop * 1e-9)
+        return PERIOD_NS if arrival is None else 1e9 * (arrival - clock)
 
 
 def main():
     try:
         bench = Bench(os.environ)
-
-        # uncalibrated
-        found = session_trip_point(bench, (0, 0), 0.0, UNCAL_STEP_MV, UNCAL_WIDEN)
-        if found:
-            plain, uncal, _ = found
-        else:
-            plain, uncal = bench.trip_point((0, 0))
-
+        plain, uncal = bench.trip_point((0, 0))
         code = bench.calibrate()
-        start = predicted_trip_point(plain, code)
-
-        # calibrated, then the decision time
-        found = session_trip_point(bench, code, start, CAL_STEP_MV, CAL_WIDEN, decide=True)
-        if found:
-            threshold, cal, decide = found
-        else:
-            threshold, cal = bench.trip_point(code, start, CAL_STEP_MV, CAL_WIDEN)
-            decide = bench.decision_time(threshold, code)
+        threshold, cal = bench.trip_point(code, predicted_trip_point(plain, code), CAL_STEP_MV, CAL_WIDEN)
+        decide = bench.decision_time(threshold, code)
     except (OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
@@ -484,7 +299,6 @@ def main():
     print(f"code_right = {code[1]}")
     print(f"decide_ns = {decide:.4f}")
     print(f"runs = {bench.runs}")
-    print(f"reads = {bench.reads}")
     return 0
 
 
