@@ -31,13 +31,13 @@ XPWEFB   WEF    CAL    WEF_M  VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad
 XNWFI    WEFB   WEF    VSS    VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XPWFI    WEFB   WEF    VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* dummy wordline enable, a copy of the WLEN gate and its load, then the window trim
+* dummy wordline enable, a scaled copy of the WLEN gate and its load, then the window trim
+* The copy drives a quarter of WLEN's load with a quarter of its driver, to save supply current.
 * DWLEN starts the dummy path and ends the wordline pulse, so a delay here moves the wordline's
-* fall, CSEL_EN's fall and SAE together. On the extracted core the wordline pulse of the bare
-* copy (0.1 ns at tt) gave 27 mV at SAE at tt and 22 mV at ss_cold. The gate capacitor on DENN
-* slows its fall: 1.3u x 1u of gate gives 81 mV at ss_cold, 91 at sf_cold, 98 at fs_hot,
-* 106 at tt and 124 at ff_hot in a two-read slice bench on the extracted core (4u x 1u gave
-* 182 mV at ss_cold). A MOS gate rather than a wire estimate, so that it tracks the oxide.
+* fall, CSEL_EN's fall and SAE together. On the extracted core the bare copy left a 0.1 ns
+* wordline pulse at tt and about 30 mV at SAE. The gate capacitor on DENN slows its fall and is
+* the trim of the window, set for 70 to 90 mV at the weakest corner of the march. A MOS gate
+* rather than a wire estimate, so that it tracks the oxide.
 XNDENA   DENN   ACT    DEN_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as the WLEN NAND3
 XNDENB   DEN_M  VDD    DEN_K  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNDENC   DEN_K  VDD    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -50,7 +50,7 @@ XPDEN    DWLEN  DENN   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad
 XNDENL   VSS    DWLEN  VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ one more predecoder NAND3 input
 XPDENL   VDD    DWLEN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* dummy predecoder, a copy of one rowdec predecoder and its line
+* dummy predecoder, a copy of one rowdec predecoder, its inverter and line at half
 XNDPDA   DPDN   DWLEN  DPD_M  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the rowdec predecoder NAND3
 XNDPDB   DPD_M  VDD    DPD_K  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNDPDC   DPD_K  VDD    VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u

@@ -77,7 +77,8 @@ are not repaired yet.
      - The offset bench calibrates through ``cal_ctrl`` in d_cosim with the slice's own wrapper and
        bridges, and bisects at the code that it leaves.
      - ``offset`` (40 samples at ss_cold and tt); ``tests/test_cosim.py`` catches a swap in the
-       wrapper. The planted side swap is not built yet (listed in ``signoff/pending``).
+       wrapper, and the planted fault ``side_swap`` (SELL and SELR swapped at the ladder) is caught
+       by it.
    * - DR-7
      - The march may exceed its CPU budget and the 30-minute default run limit.
      - moderate
@@ -93,7 +94,8 @@ are not repaired yet.
      - The passives crossing was paired the wrong way round.
      - minor
      - Crossing runs use ss with bcs and ff with wcs.
-     - Crossing runs before the corners close (not run yet, listed in ``signoff/pending``).
+     - ``make crossings`` (block benches and ``sense``) and the march at each crossing
+       (``doc/crossings.rst``).
    * - DR-10
      - Clock to wordline is 7 to 9 gate delays (0.65 to 0.8 ns at ss_cold), and there are three
        calibration reads, not four.
@@ -128,8 +130,10 @@ are not repaired yet.
      - The four-stage SAE chain is removed and SAE follows the dummy wordline. The dummy path ends
        the WLEN pulse in a read (STOPB from DWLEN), and CSEL_EN falls from the dummy row gate, so
        the wordline falls and the mux turns off at about SAE. The row decoder is skewed for a fast
-       reset. The window is set from the need of a -5 sigma cell against the trimmed offset
-       (``doc/sense_timing.rst``).
+       reset. A gate capacitor on the dummy WLEN gate's output sets the window on the extracted
+       core, from the need of a -5 sigma cell against the trimmed offset
+       (``doc/sense_timing.rst``). The selected bitline still swings about three times the
+       differential at SAE (``doc/failures.rst``).
      - ``march`` figures ``dv_sae_mv``, ``dv_sae_max_mv`` and ``bl_swing_mv`` at every corner;
        ``power`` figures ``read_energy_fj`` and ``write_energy_fj``; ``sense`` at the crossings
        (``make crossings``); ``tests/test_measure.py``.
@@ -138,7 +142,7 @@ are not repaired yet.
        rows 4 and 5 could pass as extracted while the schematic ran.
      - serious
      - ``core`` has its layout key and replaces its children in the cell list of ``march``,
-       ``power`` and ``offset``. The offset bench stops when its netlist holds no ``core``. The
+       ``power`` and ``offset``, which simulate its extraction. The offset bench stops when its netlist holds no ``core``. The
        data-line wire from the core's edge to the write driver keeps a 2 fF estimate in
        ``cells/slice.sp``, and the offset bench reads the same value.
      - ``tests/test_offset_bench.py`` (a netlist without ``core`` fails); the ``offset`` bench.
@@ -149,8 +153,9 @@ are not repaired yet.
      - The calibrated search starts at the uncalibrated trip point plus the measured tap shift and
        widens only when the trip point lies outside, with each widening printed. Each read is one
        cycle after a later first edge, which matched the two-cycle reads within 0.1 mV. A sample
-       takes 11 to 15 simulations. The side-swap fault runs the co-simulation test, not a
-       40-sample row.
+       takes 11 to 17 simulations. The side-swap fault runs the co-simulation test, not a
+       40-sample row. The whole CI on the extracted core still takes 61 minutes, above the aim of
+       45 (section 2).
      - ``tests/test_bisection.py``; per-bench times in section 2.
    * - FR-5
      - An LU.b script that reads N+ from nSD alone passes everything, because the kit's nmos
@@ -207,3 +212,65 @@ times. The bench's limit is set to 90 minutes from them.
 
 The third whole ``.ci/run`` took 2,482 s of wall time on 8 cores, of which the sign-off's spec check
 took 2,475 s (the offset bench runs at a 20 ps maximum step since the second run).
+
+The sign-off's ``report.json`` gives the time of each check but not of each bench, so the bench
+times of the clean-clone ``.ci/run`` of commit 5a512f0 (schematic core, dummy-path timer) were
+taken from the start and end of each run's log in ``build/signoff/sahrix/spec``. That run took
+3,986 s of wall time on 8 cores, and its spec check 3,783 s (``report.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time of one run
+     - CPU time in all
+   * - ``march``
+     - 5 corners
+     - 35 to 43 min (ss_cold the longest)
+     - 191 min
+   * - ``offset``
+     - 80 samples (40 at ss_cold, 40 at tt), 11 to 17 simulations each
+     - 194 s at ss_cold and 245 s at tt on average, 393 s at most
+     - 293 min
+   * - ``power``
+     - tt
+     - 13 min
+     - 13 min
+   * - faults
+     - ``side_swap`` (co-simulation test)
+     - 30 s
+     - 0.5 min
+
+The marches doubled from about 20 minutes a corner in the third run. An offset bench that reads one
+cycle at a time in a paused transient took about 40 % off each sample on the schematic core, but
+was withdrawn because it reads differently on the extracted core (``doc/failures.rst``).
+
+The clean-clone ``.ci/run`` of commit de67850, the first on the extracted core, took 3,681 s on 8
+cores, of which the spec check took 3,557 s (``report.json``). Its bench times, taken from the logs
+in the same way, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time of one run
+     - CPU time in all
+   * - ``march``
+     - 5 corners
+     - 39 to 43 min
+     - 206 min
+   * - ``offset``
+     - 80 samples, 11 to 17 simulations each
+     - 199 s at ss_cold and 166 s at tt on average, 247 s at most
+     - 243 min
+   * - ``power``
+     - tt
+     - 10 min
+     - 10 min
+   * - ``core_read`` (``sahrix_core``)
+     - 5 corners
+     - 57 to 79 s
+     - 6 min
+

@@ -26,67 +26,66 @@ hand-written SPICE on sg13_lv devices for 1.08 to 1.32 V, -40 to 85 C and a 200 
 
 ## 1. Results
 
-The sense timer was redesigned after the first cut. SAE now follows the dummy wordline directly,
-the dummy path ends the wordline pulse and turns the column mux off at about SAE in a read, and the
-row decoder is skewed for a fast reset (`doc/sense_timing.rst`). The core is drawn
-(`layout/core.py`) and passes DRC, LVS and extraction (643 fF of wiring, 5,005 um2), but its select
-spines couple into one bitline of each pair, so the slice benches still simulate the core's
-schematic (listed in `signoff/pending`).
+The core (precharge, column mux, sense amplifier and ladder) is drawn by `layout/core.py` and
+passes the kit's DRC, LVS and extraction. Its extraction holds 801 fF of wiring on 5,621 um2
+(`make pairs`), and the slice benches (`march`, `power`, `offset`) simulate it inside the slice.
+Every bitline pair and the data-line, latch-node and buffer pairs match within 0.6 % in total
+capacitance. The sense timer follows a dummy wordline, ends the wordline pulse and turns the mux
+off at about SAE, and its window is trimmed on the extracted core (`doc/sense_timing.rst`).
 
-The following table gives the figures of the whole clean-clone `.ci/run` of commit 5a512f0
-(SIGNOFF OPEN on both configurations, 3,986 s on 8 cores). Every figure is from the schematic.
+The following table gives the march figures of the clean-clone `.ci/run` of commit de67850, on the
+extracted core.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | 1. Bit errors of the march | 0 | 0 | 0 | 0 | 0 | 0 |
-| 2. Read access, CLK to DOUT | 3.0 ns max | 0.97 ns | 1.54 ns | 0.72 ns | 1.24 ns | 1.26 ns |
-| 3. Least differential at SAE | 60 mV min | 85.8 mV | 75.5 mV | 103.6 mV | 79.2 mV | 81.4 mV |
-| Largest differential at SAE | | 95.3 mV | 83.1 mV | 111.8 mV | 86.1 mV | 89.6 mV |
-| Largest selected-bitline swing in a read | | 160 mV | 119 mV | 176 mV | 108 mV | 153 mV |
-| 7. Clocks to CAL_DONE | 8 max | 6 | 6 | 6 | 6 | 6 |
+| 2. Read access, CLK to DOUT | 3.0 ns max | 1.59 ns | 2.51 ns | 1.17 ns | 1.99 ns | 2.06 ns |
+| 3. Least differential at SAE | 60 mV min | 99.7 mV | 71.3 mV | 116.7 mV | 83.2 mV | 91.9 mV |
+| Largest differential at SAE | | 109.0 mV | 89.0 mV | 126.7 mV | 91.2 mV | 104.7 mV |
+| Largest selected-bitline swing in a read | | 334 mV | 256 mV | 390 mV | 268 mV | 310 mV |
+| 7. Clocks to CAL_DONE | 8 max | 6 | 5 | 6 | 6 | 6 |
 
-At ss_cold the offset bench gave 8.47 mV of uncalibrated sigma and 3.16 mV calibrated (ratio 0.37
-against 0.60), with 8.07 mV the largest calibrated offset (25 mV max) and 1.95 ns the slowest
-decision time (project row, 2.4 ns max). At tt the calibrated sigma was 3.60 mV (stretch, 4 mV
-max). The power bench at tt gave 137.1 uA (130 uA max, open), 821 fJ a read and 825 fJ a write.
-The first cut, run again on the schematic while designing, gave 120.2 uA, 746 fJ a read and 697 fJ
-a write, with a full-rail bitline swing in every read.
+The least differential over the five corners, 71.3 mV, lies in the window of 70 to 90 mV that the
+trimmed offset asks for. The selected bitline swings 3.2 to 3.6 times that differential, more than
+the twice that the timer was meant to leave (`doc/failures.rst`).
 
-The read budget (`make budget`, model) now uses the circuit's own window, but it predicts 124 to
-170 mV at SAE, 1.6 to 1.9 times the march, because it leaves out the mux turning off before SAE.
+The offset and power benches of the same run gave the following figures, also on the extracted
+core. At ss_cold the 40 instances of the offset bench show 7.17 mV of uncalibrated sigma and 4.48 mV
+calibrated, a ratio of 0.625 against the limit of 0.60 (open), and 13.5 mV at most after
+calibration (25 mV max). Near the trip point the drawn latch decides 2.1 to 5 ns after CLK, later
+than the falling edge on which `cal_ctrl` samples DOUT (project row, 2.4 ns max, open), so the
+calibration steps on the last decision and over-trims small offsets (`doc/failures.rst`). At tt
+the calibrated sigma is 4.00 mV (stretch, 4 mV max). The power bench at tt gives 203.9 uA (130 uA
+max, open), 1,242 fJ a read and 1,205 fJ a write. The core bench of the extraction (`core_read`,
+reads of 62 to 68 mV at SAE, every gate code) made no wrong decision at any corner. The sign-off
+labels these figures "schematic" because every other cell of the slice is simulated from its
+netlist; the core in their netlists is the extraction.
 
-The table gives the first-cut figures:
+The next table compares the read at tt before and after the sense timer was redesigned.
 
-The table gives the first-cut figures of the last whole sign-off run (`.ci/run` on a clean clone,
-`signoff run signoff/sahrix.toml`, SIGNOFF OPEN). Every figure is from the schematic: no block is
-drawn yet, so the offset rows, which the specification sets on the extracted core, are first-cut
-figures only. The typical column is tt (1.2 V, 25 C), and the worst column covers the five locked
-corners (tt, ss_cold, ff_hot, sf_cold, fs_hot).
+| Design | Core | Run | Access | Bitline swing | Read energy |
+|---|---|---|---|---|---|
+| First cut, SAE chain | schematic | first-cut sign-off run (access), power bench and a two-read slice bench while designing | 1.06 ns | 1,212 mV | 746 fJ |
+| Dummy-path timer | schematic | clean-clone `.ci/run` of commit 5a512f0 | 0.97 ns | 160 mV | 821 fJ |
+| Dummy-path timer, trimmed window | extracted | clean-clone `.ci/run` of commit de67850 | 1.59 ns | 334 mV | 1,242 fJ |
 
-| Row of the specification | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| 1. Checkerboard and inverse row, 64 bits at 200 MHz, bit errors | 0 | 0 | 0 (every corner) | met, schematic |
-| 2. Read access, CLK to DOUT | 3.0 ns max | 1.06 ns | 1.69 ns (ss_cold) | met, schematic |
-| 3. Differential at SAE | 60 mV min | 378 mV | 297 mV (sf_cold) | met, schematic |
-| 4. Calibrated over uncalibrated offset sigma, 40 samples at ss_cold | 0.60 max | | 0.36 (2.81 / 7.74 mV) | met on the schematic, extracted core open |
-| 5. Largest calibrated offset, 40 samples at ss_cold | 25 mV max | | 4.77 mV | met on the schematic, extracted core open |
-| 6. Analog supply current, alternating reads and writes | 130 uA max | 120.2 uA | (tt only) | met, schematic |
-| 7. Clocks from reset release to CAL_DONE | 8 max | 6 | 6 (every corner) | met, schematic |
-| Reads and writes at 200 MHz, bit errors (typical) | 0 | 0 | (tt only) | met, schematic |
-| Model access time against the transistors | 15 % max | | | open, no model bench yet |
-| Logic bench, reset unknowns, stock flow (five rows) | | | | open, not built yet |
-| Stretch: access time at tt | 2.2 ns max | 1.06 ns | | met, schematic |
-| Stretch: calibrated offset sigma at tt, 40 samples | 4 mV max | 2.83 mV | | met, schematic |
+The read budget (`make budget`, a model fed by block benches on the schematic core) takes its window
+from the same timer. The next table compares its differential at SAE with the march's least.
 
-At tt the 40 samples of the offset bench give 8.13 mV of uncalibrated sigma, 2.83 mV calibrated and
-5.42 mV at most after calibration. The project's own row `cal_decision_time` (CLK rising to DOUT for
-an input 1 mV past the calibrated trip point, 2.4 ns max, before CLK falls) gives 1.32 ns at tt and
-2.00 ns at ss_cold.
+| Corner | Budget, schematic core | March, extracted core | Budget over march |
+|---|---|---|---|
+| tt | 409.1 mV | 99.7 mV | 4.1 |
+| ss_cold | 324.0 mV | 71.3 mV | 4.5 |
+| ff_hot | 464.3 mV | 116.7 mV | 4.0 |
+| sf_cold | 338.9 mV | 83.2 mV | 4.1 |
+| fs_hot | 401.3 mV | 91.9 mV | 4.4 |
 
-The read budget (`make budget`, model figures from block benches run on the schematic) predicts
-access times of 0.89 ns at tt and 1.41 ns at ss_cold, 14 to 17 % below the march at every corner,
-and asks for one SAE chain stage where the circuit keeps four. Its latch noise, 1.3 to 2.0 mV over
-the corners, is an estimate from `.noise`. The model's agreement row is still open.
+The budget's I_cell t_window / C_sense takes 35 fF of sense capacitance from the schematic C_sense
+bench, where the drawn data line and latch node add about 50 fF more, and it leaves out the mux
+turning off before SAE. The model agreement row, which will reconcile the two, is still open.
+
+The sense bench (a slice read without `cal_ctrl`) and the march were also run at the crossings of
+the supply, temperature and passives ranges (`doc/crossings.rst`).
 
 ## 2. Use
 
@@ -112,7 +111,7 @@ The project needs these tools on the machine. None is fetched by the project.
 | Icarus Verilog 13 | The controller's d_cosim image and its benches |
 | Yosys with `read_slang` | The controller's synthesis check (`make rtl-lint`) |
 | IHP SG13G2 PDK under `$PDK_ROOT` | Device models, rppd, cap_cmim, standard cells of the benches |
-| Python 3 with numpy and pytest | Measurements, offset search, read budget, tests (installed by `make deps`) |
+| Python 3 with numpy, pytest, gdstk and klayout | Measurements, offset search, read budget, tests, the core drawing and its rule script (installed by `make deps` and `.ci/run`) |
 | matplotlib | Only for `make char`, which installs it and redraws the committed table plots |
 
 ## 4. Layout of the repository
@@ -121,8 +120,9 @@ The project needs these tools on the machine. None is fetched by the project.
 |---|---|
 | `cells/` | One hand-written subcircuit a block; `array.sp` is generated by `cells/gen_array.py` |
 | `rtl/` | `cal_ctrl.sv`, its d_cosim wrapper and the bridge subcircuit |
-| `benches/` | march, power and offset benches, their patterns and measurements; block benches |
+| `benches/` | march, power, offset and core benches, their patterns and measurements; block benches; crossing corners |
+| `layout/` | The core's drawing (`core.py`), its plot, the LU.b and wide-metal rule script and the pair capacitance report |
 | `sahrix/`, `model/` | Measurements, offset bisection and the read budget in Python |
 | `char/` | gm/ID and delay tables (`make char`) |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review, failures, plots |
+| `doc/` | Design review, failures, sense timing, crossings, plots |
