@@ -34,7 +34,8 @@ capacitance. The sense timer follows a dummy wordline, ends the wordline pulse a
 off at about SAE, and its window is trimmed on the extracted core (`doc/sense_timing.rst`).
 
 The following table gives the march figures of the clean-clone `.ci/run` of commit de67850, on the
-extracted core.
+extracted core. That run ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn core
+(DRC, LVS, extraction and `core_read`), in 3,681 s on 8 cores.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -69,7 +70,7 @@ The next table compares the read at tt before and after the sense timer was rede
 | Dummy-path timer | schematic | clean-clone `.ci/run` of commit 5a512f0 | 0.97 ns | 160 mV | 821 fJ |
 | Dummy-path timer, trimmed window | extracted | clean-clone `.ci/run` of commit de67850 | 1.59 ns | 334 mV | 1,242 fJ |
 
-The read budget (`make budget`, a model fed by block benches on the schematic core) takes its window
+The read budget (`make budget` on commit de67850, a model fed by block benches on the schematic core) takes its window
 from the same timer. The next table compares its differential at SAE with the march's least.
 
 | Corner | Budget, schematic core | March, extracted core | Budget over march |
@@ -84,8 +85,10 @@ The budget's I_cell t_window / C_sense takes 35 fF of sense capacitance from the
 bench, where the drawn data line and latch node add about 50 fF more, and it leaves out the mux
 turning off before SAE. The model agreement row, which will reconcile the two, is still open.
 
-The sense bench (a slice read without `cal_ctrl`) and the march were also run at the crossings of
-the supply, temperature and passives ranges (`doc/crossings.rst`).
+The block benches, the sense bench (a slice read without `cal_ctrl`) and the march were also run at
+the crossings of the supply, temperature and passives ranges (`doc/crossings.rst`). All passed, and
+the march's least differential at SAE there is 61.9 mV (ss_hot, 1.08 V, 85 C), with 2.63 ns the
+slowest access.
 
 ## 2. Use
 
