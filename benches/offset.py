@@ -26,12 +26,14 @@ RELEASE_NS    = 1.0
 CODES         = {(0, 0): 0, (0, 1): 1, (1, 0): 2}
 
 # cycle timing
-# A read needs no settling read before it, but its CLK edge waits 4 ns past the supply ramp
-# for the ladder taps. With the edge at 2.5 ns, one read put the calibrated trip point of three
-# ss_cold samples 0.40 to 0.42 mV (at SAE) short of the tap's shift, while at 5 ns it matched the
-# read after a settling read within 0.1 mV.
+# A read needs no settling read before it, but its CLK edge waits 14 ns past the supply ramp for
+# the ladder taps. The 294 kOhm ladder settles with a time constant of about 3.6 ns at ss_cold,
+# and with the edge at 5 ns the VC gate stood at 77 % of its value at SAE. The longer start costs
+# about 40 % more CPU time a read. The step limit stays at 20 ps, since runs stopped on the clock
+# buffer with 50 and 100 ps.
 PERIOD_NS     = 5.0
-FIRST_NS      = 5.0
+FIRST_NS      = 15.0
+STEP_LIMIT_PS = 20
 READ_CYCLES   = 1
 DECIDE_CYCLES = 2
 
@@ -200,7 +202,7 @@ class Bench:
                              column=self.column, bl_pwl=side_pwl(dv_by_cycle, "bl"),
                              blb_pwl=side_pwl(dv_by_cycle, "blb"))
         return "\n".join([f"Sahrix offset bench: {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                          self.cosim, bench, drive, f".tran 10p {stop_ns}n 0 20p uic",
+                          self.cosim, bench, drive, f".tran 10p {stop_ns}n 0 {STEP_LIMIT_PS}p uic",
                           ".control", "run", *measures, ".endc", ".end", ""])
 
     def simulate(self, title, dv_by_cycle, drive, stop_ns, measures, names):

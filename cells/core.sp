@@ -20,7 +20,7 @@ XPCD DL DLB PRE_N VDD precharge
 XMUX BL3 BL2 BL1 BL0 BLB3 BLB2 BLB1 BLB0 DL DLB A0 A1 CSEL_EN VDD VSS colmux
 
 * sense amplifier and its gate bias
-XSA  DL DLB SAE VGL VGR DOUT VDD VSS sa
+XSA  DL DLB SAE PRE_N VGL VGR DOUT VDD VSS sa
 XLAD SELL1 SELL0 SELR1 SELR0 VGL VGR VDD VSS ladder
 
 .ends core

@@ -32,7 +32,7 @@ XNWFI    WEFB   WEF    VSS    VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad
 XPWFI    WEFB   WEF    VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * dummy wordline enable, a scaled copy of the WLEN gate and its load, then the window trim
-* The copy drives a quarter of WLEN's load with a quarter of its driver, to save supply current.
+* The copy drives half of WLEN's load with half of its driver, to save supply current.
 * DWLEN starts the dummy path and ends the wordline pulse, so a delay here moves the wordline's
 * fall, CSEL_EN's fall and SAE together. On the extracted core the bare copy left a 0.1 ns
 * wordline pulse at tt and about 30 mV at SAE. The gate capacitor on DENN slows its fall and is
@@ -44,9 +44,9 @@ XNDENC   DEN_K  VDD    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad
 XPDENA   DENN   ACT    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPDENB   DENN   VDD    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPDENC   DENN   VDD    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNDCT    VSS    DENN   VSS    VSS  sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ window trim
+XNDCT    VSS    DENN   VSS    VSS  sg13_lv_nmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ window trim
 XNDEN    DWLEN  DENN   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPDEN    DWLEN  DENN   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ the WLEN driver at a quarter
+XPDEN    DWLEN  DENN   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ the WLEN driver at half
 XNDENL   VSS    DWLEN  VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ one more predecoder NAND3 input
 XPDENL   VDD    DWLEN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
@@ -113,8 +113,8 @@ XNWLEC   WLE_K  STOPB  VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad
 XPWLEA   WLENN  ACT    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPWLEB   WLENN  CALB   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPWLEC   WLENN  STOPB  VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNWLE    WLEN   WLENN  VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPWLE    WLEN   WLENN  VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ WLEN: 8 predecoder NAND3s, 27 fF
+XNWLE    WLEN   WLENN  VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPWLE    WLEN   WLENN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ WLEN: four low predecoder NAND3s, 14 fF
 
 * column select enable, off with SAE in a read
 * Taken from the dummy row gate, one stage ahead of the dummy wordline, so the mux is

@@ -64,33 +64,27 @@ XNLI3 PL3   PL_N3 VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 *-------------------------------------------------------------------------------
 * High predecoder, PH(2 A5 + A4)
 *-------------------------------------------------------------------------------
-* Sized as the low predecoder.
-XPH0A PH_N0 WLEN  VDD   VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* NAND2 of the address alone, without WLEN. The high lines then stay put through the cycle and
+* switch only when A5 or A4 changes, while the WLEN-gated low lines time the wordline. This halves
+* WLEN's load and saves a line swing in every cycle.
 XPH0B PH_N0 A5_N  VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPH0C PH_N0 A4_N  VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNH0A PH_N0 WLEN  H0M1  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XNH0B H0M1  A5_N  H0M2  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNH0B PH_N0 A5_N  H0M2  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNH0C H0M2  A4_N  VSS   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-XPH1A PH_N1 WLEN  VDD   VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPH1B PH_N1 A5_N  VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPH1C PH_N1 A4    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNH1A PH_N1 WLEN  H1M1  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XNH1B H1M1  A5_N  H1M2  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNH1B PH_N1 A5_N  H1M2  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNH1C H1M2  A4    VSS   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-XPH2A PH_N2 WLEN  VDD   VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPH2B PH_N2 A5    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPH2C PH_N2 A4_N  VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNH2A PH_N2 WLEN  H2M1  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XNH2B H2M1  A5    H2M2  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNH2B PH_N2 A5    H2M2  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNH2C H2M2  A4_N  VSS   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-XPH3A PH_N3 WLEN  VDD   VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPH3B PH_N3 A5    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPH3C PH_N3 A4    VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNH3A PH_N3 WLEN  H3M1  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XNH3B H3M1  A5    H3M2  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNH3B PH_N3 A5    H3M2  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNH3C H3M2  A4    VSS   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 XPHI0 PH0   PH_N0 VDD   VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u

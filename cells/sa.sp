@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * sa.sp  Latch sense amplifier with gate-biased pass devices
 *-------------------------------------------------------------------------------
-.subckt sa DL DLB SAE VGL VGR DOUT VDD VSS
+.subckt sa DL DLB SAE PRE_N VGL VGR DOUT VDD VSS
 
 * pass devices, gates from the ladder
 * They stay on and feed the latch from the data lines, so raising VGL or VGR weakens that
@@ -10,12 +10,23 @@ XMPL OUTL VGL DL  VDD sg13_lv_pmos w=1.0u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMPR OUTR VGR DLB VDD sg13_lv_pmos w=1.0u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch
-* NMOS 1.2u x 0.35u and PMOS 0.6u x 0.3u, with the kit's 3.9 and 2.2 mV um, sized for about 7 mV of
-* input sigma for the whole amplifier against the budget's 8 mV.
-XMN1 OUTL OUTR TAIL VSS sg13_lv_nmos w=1.2u l=0.35u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMN2 OUTR OUTL TAIL VSS sg13_lv_nmos w=1.2u l=0.35u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMP1 OUTL OUTR VDD  VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP2 OUTR OUTL VDD  VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* NMOS 2.4u x 0.35u and PMOS 1.2u x 0.3u. Each latch node carries about 22 fF of drawn wiring and
+* drains its data line through the pass device. The first drawn latch (NMOS 1.2u, PMOS 0.6u) took
+* 1.3 ns from SAE to NR at ss_cold for an input 2 mV past its trip point, against 0.7 ns now. The
+* PMOS pair lifts the winning node out of the common-mode dip.
+XMN1 OUTL OUTR TAIL VSS sg13_lv_nmos w=2.4u l=0.35u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMN2 OUTR OUTL TAIL VSS sg13_lv_nmos w=2.4u l=0.35u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMP1 OUTL OUTR VDD  VDD sg13_lv_pmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMP2 OUTR OUTL VDD  VDD sg13_lv_pmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* latch node precharge with the data lines
+* Without it the losing node recovered only through its pass device and data line, and at
+* ss_cold it was still 19 mV below the other at the next SAE, so every read leaned towards the
+* last decision. It follows PRE_N rather than SAE: the pass devices stay on, so a latch node held
+* at VDD through the bitline development holds the data lines too (42 mV at SAE against 62 mV in
+* the core bench at ss_cold). 0.5u brings a node from 0 V back to VDD in about 0.5 ns at ss_cold.
+XMPRL OUTL PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPRR OUTR PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * footer
 * 2.0u: regeneration time constant 32 ps at tt, 38 ps at ss_cold
@@ -24,13 +35,13 @@ XMNF TAIL SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * latch node buffers
 * They keep the output stage off the latch nodes. Its own state otherwise loads OUTL and
 * OUTR unequally after each decision and shifted the next trip point by more than 1 mV.
-* N 1.2u P 0.6u: low threshold, so a common-mode dip of both nodes flips neither, and wide
-* enough for about 8 fF of drawn wiring (P 0.2u left DOUT 2.6 ns late at ss_cold on the
-* first drawn core).
+* N 1.2u P 1.8u: the threshold sits under the common-mode dip of both nodes (0.6 V at tt, the
+* losing buffer's output peaks at 0.22 V at ff_hot), and high enough that NR does not wait for
+* the slow tail of the falling node.
 XMNBL NL OUTL VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMPBL NL OUTL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPBL NL OUTL VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMNBR NR OUTR VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMPBR NR OUTR VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPBR NR OUTR VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * set and reset, only while SAE is high
 * NMOS stacks 1.6u: SETN and RSTN carry about 9 fF of drawn wiring; at 0.8u the extracted core
@@ -57,8 +68,14 @@ XMPB1 QB  RSTN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3
 XMPB2 QB  Q    VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * output driver
-* 1.0u/2.0u: DOUT pin, a register input and about 9 fF of drawn wiring
-XMNO DOUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPO DOUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* SETN pulls DOUT up and RST pulls it down while SAE is high, one stage after the set or reset
+* gate. Through the SR latch alone DOUT rose three stages after SETN, 0.6 ns at ss_cold. The
+* inverter from QB only holds DOUT once SAE falls, and is small so that it barely fights the two.
+XMNRI RST RSTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPRI RST RSTN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPOS DOUT SETN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ DOUT pin, a register input and about 9 fF of drawn wiring
+XMNOR DOUT RST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNO DOUT QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPO DOUT QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 .ends sa

@@ -208,25 +208,28 @@ def column_select(column):
     return pmos, nmos
 
 
-LATCH_N = [("XMN1", "OUTL", "OUTR", "TAIL", 1.2, 0.35),
-           ("XMN2", "OUTR", "OUTL", "TAIL", 1.2, 0.35)]
-LATCH_P = [("XMP1", "OUTL", "OUTR", "VDD", 0.6, 0.3),
-           ("XMP2", "OUTR", "OUTL", "VDD", 0.6, 0.3)]
+LATCH_N = [("XMN1", "OUTL", "OUTR", "TAIL", 2.4, 0.35),
+           ("XMN2", "OUTR", "OUTL", "TAIL", 2.4, 0.35)]
+LATCH_P = [("XMP1", "OUTL", "OUTR", "VDD", 1.2, 0.3),
+           ("XMP2", "OUTR", "OUTL", "VDD", 1.2, 0.3)]
 PASS = [("XMPL", "OUTL", "VGL", "DL", 1.0, 0.2),
         ("XMPR", "OUTR", "VGR", "DLB", 1.0, 0.2)]
 FOOTER = ("XMNF", "TAIL", "SAE", "VSS", 2.0, 0.13)
 BUFFER_N = [("XMNBL", "NL", "OUTL", "VSS", 1.2, 0.13), ("XMNBR", "NR", "OUTR", "VSS", 1.2, 0.13)]
-BUFFER_P = [("XMPBL", "NL", "OUTL", "VDD", 0.6, 0.13), ("XMPBR", "NR", "OUTR", "VDD", 0.6, 0.13)]
+BUFFER_P = [("XMPBL", "NL", "OUTL", "VDD", 1.8, 0.13), ("XMPBR", "NR", "OUTR", "VDD", 1.8, 0.13)]
+RESET_P = [("XMPRL", "OUTL", "PRE_N", "VDD", 0.5, 0.13), ("XMPRR", "OUTR", "PRE_N", "VDD", 0.5, 0.13)]
 OUTPUT_N = [("XMNS1", "SETN", "NR", "SETM", 1.6, 0.13), ("XMNS2", "SETM", "SAE", "VSS", 1.6, 0.13),
             ("XMNT1", "RSTN", "NL", "RSTM", 1.6, 0.13), ("XMNT2", "RSTM", "SAE", "VSS", 1.6, 0.13),
             ("XMNQ1", "Q", "SETN", "QM", 1.6, 0.13), ("XMNQ2", "QM", "QB", "VSS", 1.6, 0.13),
             ("XMNB1", "QB", "RSTN", "QBM", 1.6, 0.13), ("XMNB2", "QBM", "Q", "VSS", 1.6, 0.13),
-            ("XMNO", "DOUT", "QB", "VSS", 1.0, 0.13)]
+            ("XMNO", "DOUT", "QB", "VSS", 0.3, 0.13),
+            ("XMNRI", "RST", "RSTN", "VSS", 0.6, 0.13), ("XMNOR", "DOUT", "RST", "VSS", 1.0, 0.13)]
 OUTPUT_P = [("XMPS1", "SETN", "NR", "VDD", 0.6, 0.13), ("XMPS2", "SETN", "SAE", "VDD", 0.6, 0.13),
             ("XMPT1", "RSTN", "NL", "VDD", 0.6, 0.13), ("XMPT2", "RSTN", "SAE", "VDD", 0.6, 0.13),
             ("XMPQ1", "Q", "SETN", "VDD", 1.2, 0.13), ("XMPQ2", "Q", "QB", "VDD", 0.6, 0.13),
             ("XMPB1", "QB", "RSTN", "VDD", 1.2, 0.13), ("XMPB2", "QB", "Q", "VDD", 0.6, 0.13),
-            ("XMPO", "DOUT", "QB", "VDD", 2.0, 0.13)]
+            ("XMPO", "DOUT", "QB", "VDD", 0.6, 0.13),
+            ("XMPRI", "RST", "RSTN", "VDD", 1.2, 0.13), ("XMPOS", "DOUT", "SETN", "VDD", 2.0, 0.13)]
 SELECT_N = [("XNL1", "GLS", "SELL1", "VSS", 0.15, 0.13), ("XNL0", "GLS", "SELL0", "VSS", 0.15, 0.13),
             ("XSLS", "VGL", "GLS", "VSS", 0.3, 0.13), ("XSLF", "VGL", "SELL0", "VF", 0.3, 0.13),
             ("XSLC", "VGL", "SELL1", "VC", 0.3, 0.13),
@@ -250,10 +253,14 @@ def centred(devices):
 
 
 def mirrored(stage):
-    """Reset NAND and QB side left of the axis, set NAND and Q side mirrored right, inverter between."""
+    """Reset NAND and QB side left of the axis, set NAND and Q side mirrored right, inverter between.
+
+    The output drivers sit next to the inverter, the reset ones left and the set ones right.
+    """
     set_nand, reset_nand, q_side, qb_side, inverter = stage[0:2], stage[2:4], stage[4:6], stage[6:8], stage[8]
-    left = reset_nand + qb_side
-    right = list(reversed(set_nand + q_side))
+    drivers = stage[9:]
+    left = reset_nand + qb_side + [d for d in drivers if "RST" in d[1:4]]
+    right = list(reversed(set_nand + q_side + [d for d in drivers if "RST" not in d[1:4]]))
     return [(d, False) for d in left] + [(inverter, False)] + [(d, True) for d in right]
 
 
@@ -349,8 +356,8 @@ def build_rows():
     specs.append(("latch_n", False, latch_n, None))
     specs.append(("footer", False, [(finger(FOOTER, "A", FOOTER[4] / 2), False),
                                     (finger(FOOTER, "B", FOOTER[4] / 2), True)], None))
-    latch_p = ([(BUFFER_P[0], False), (None, False)] + common_centroid(LATCH_P, "VDD")
-               + [(None, False), (BUFFER_P[1], True)])
+    latch_p = ([(BUFFER_P[0], False), (RESET_P[0], False)] + common_centroid(LATCH_P, "VDD")
+               + [(RESET_P[1], True), (BUFFER_P[1], True)])
     specs.append(("latch_p", True, latch_p, None))
     specs.append(("pass", True, common_centroid(PASS, "VDD"), None))
 

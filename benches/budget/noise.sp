@@ -26,7 +26,7 @@ RSL0   LOWS   SELL0  1k
 RSR1   LOWS   SELR1  1k
 RSR0   LOWS   SELR0  1k
 
-XSA    DL DLB SAE VGL VGR DOUT VDD 0  sa
+XSA    DL DLB SAE VDD VGL VGR DOUT VDD 0  sa
 XLAD   SELL1 SELL0 SELR1 SELR0 VGL VGR VLAD 0  ladder
 .nodeset v(XSA.OUTL)={0.7*vdd} v(XSA.OUTR)={0.7*vdd}
 

@@ -17,12 +17,15 @@ cal_ctrl gate side through the ladder and the sense amplifier at tt
 * Supply, clock, reset and sense enable
 *-------------------------------------------------------------------------------
 
-* CLK falls at 5 ns + k 5 ns, SAE is high from 3.05 ns + k 5 ns for 1.2 ns.
+* CLK falls at 5 ns + k 5 ns, SAE is high from 3.05 ns + k 5 ns for 1.2 ns, PRE_N from
+* 2.75 ns + k 5 ns for 1.7 ns.
 VDD    VDD   0 {vdd}
 VCLK   CLK   0 PULSE(0 {vdd} 2.5n 20p 20p 2.48n 5n)
 VRST_N RST_N 0 PWL(0 0  3.6n 0  3.62n {vdd})
 VSAES  SAES  0 PULSE(0 {vdd} 3.0n 50p 50p 1.15n 5n)
 RSAE   SAES  SAE 1k
+VPRES  PRES  0 PULSE(0 {vdd} 2.7n 50p 50p 1.7n 5n)
+RPRE   PRES  PRE_N 1k
 
 *-------------------------------------------------------------------------------
 * Data lines
@@ -37,7 +40,7 @@ RDLB   DLBS  DLB 3k
 * Sense amplifier, ladder and controller
 *-------------------------------------------------------------------------------
 
-XSA  DL DLB SAE VGL VGR DOUT VDD 0 sa
+XSA  DL DLB SAE PRE_N VGL VGR DOUT VDD 0 sa
 XLAD SELL1 SELL0 SELR1 SELR0 VGL VGR VDD 0 ladder
 XCAL CLK RST_N DOUT CAL SELL1 SELL0 SELR1 SELR0 CAL_DONE VDD 0 cal_ctrl_cosim
 
