@@ -154,8 +154,9 @@ are not repaired yet.
        widens only when the trip point lies outside, with each widening printed. Each read is one
        cycle after a later first edge, which matched the two-cycle reads within 0.1 mV. A sample
        takes 11 to 17 simulations. The side-swap fault runs the co-simulation test, not a
-       40-sample row. The whole CI on the extracted core still takes 61 minutes, above the aim of
-       45 (section 2).
+       40-sample row. The whole CI on the extracted core took 61 minutes on commit de67850, above
+       the aim of 45, and the first edge has since moved from 5 to 15 ns so that the ladder taps
+       settle (``doc/failures.rst``), about 40 % more CPU time a read (section 2).
      - ``tests/test_bisection.py``; per-bench times in section 2.
    * - FR-5
      - An LU.b script that reads N+ from nSD alone passes everything, because the kit's nmos
@@ -274,3 +275,10 @@ in the same way, are given below.
      - 57 to 79 s
      - 6 min
 
+
+On commit 3aebef8 the marches were run one a corner with ``signoff sim``, five at once on 8 cores
+beside an offset run on three, and took 35 to 39 min each. The offset bench at ss_cold took 47 min
+of wall time for 40 samples on three cores with the 100 ps step limit that was tried first. At the
+committed 20 ps limit a single read with the 15 ns first edge took 14 s against 10 s with the 5 ns
+edge, so the offset bench of the next whole run is expected to take about 40 % more CPU time than
+the 243 min above.

@@ -27,40 +27,42 @@ hand-written SPICE on sg13_lv devices for 1.08 to 1.32 V, -40 to 85 C and a 200 
 ## 1. Results
 
 The core (precharge, column mux, sense amplifier and ladder) is drawn by `layout/core.py` and
-passes the kit's DRC, LVS and extraction. Its extraction holds 801 fF of wiring on 5,621 um2
+passes the kit's DRC, LVS and extraction. Its extraction holds 836 fF of wiring on 5,762 um2
 (`make pairs`), and the slice benches (`march`, `power`, `offset`) simulate it inside the slice.
 Every bitline pair and the data-line, latch-node and buffer pairs match within 0.6 % in total
 capacitance. The sense timer follows a dummy wordline, ends the wordline pulse and turns the mux
 off at about SAE, and its window is trimmed on the extracted core (`doc/sense_timing.rst`).
 
-The following table gives the march figures of the clean-clone `.ci/run` of commit de67850, on the
-extracted core. That run ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn core
-(DRC, LVS, extraction and `core_read`), in 3,681 s on 8 cores.
+The following table gives the march figures of `signoff sim signoff/sahrix.toml march --corner C`
+on commit 3aebef8, one run a corner, on the extracted core. The whole sign-off was not run on that
+commit before these figures were written.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | 1. Bit errors of the march | 0 | 0 | 0 | 0 | 0 | 0 |
-| 2. Read access, CLK to DOUT | 3.0 ns max | 1.59 ns | 2.51 ns | 1.17 ns | 1.99 ns | 2.06 ns |
-| 3. Least differential at SAE | 60 mV min | 99.7 mV | 71.3 mV | 116.7 mV | 83.2 mV | 91.9 mV |
-| Largest differential at SAE | | 109.0 mV | 89.0 mV | 126.7 mV | 91.2 mV | 104.7 mV |
-| Largest selected-bitline swing in a read | | 334 mV | 256 mV | 390 mV | 268 mV | 310 mV |
-| 7. Clocks to CAL_DONE | 8 max | 6 | 5 | 6 | 6 | 6 |
+| 2. Read access, CLK to DOUT | 3.0 ns max | 1.30 ns | 2.04 ns | 0.96 ns | 1.65 ns | 1.68 ns |
+| 3. Least differential at SAE | 60 mV min | 100.6 mV | 78.6 mV | 118.7 mV | 81.3 mV | 95.6 mV |
+| Largest differential at SAE | | 112.5 mV | 90.3 mV | 131.0 mV | 92.7 mV | 108.2 mV |
+| Largest selected-bitline swing in a read | | 315 mV | 241 mV | 372 mV | 248 mV | 292 mV |
+| 7. Clocks to CAL_DONE | 8 max | 6 | 6 | 6 | 6 | 6 |
 
-The least differential over the five corners, 71.3 mV, lies in the window of 70 to 90 mV that the
-trimmed offset asks for. The selected bitline swings 3.2 to 3.6 times that differential, more than
-the twice that the timer was meant to leave (`doc/failures.rst`).
+The least differential over the five corners, 78.6 mV, lies in the window of 70 to 90 mV that the
+trimmed offset asks for. The selected bitline swings 3.0 to 3.1 times that differential, more than
+the twice that the timer was meant to leave (`doc/failures.rst`). Access at tt, 1.30 ns, meets the
+stretch row of 2.2 ns.
 
-The offset and power benches of the same run gave the following figures, also on the extracted
-core. At ss_cold the 40 instances of the offset bench show 7.17 mV of uncalibrated sigma and 4.48 mV
-calibrated, a ratio of 0.625 against the limit of 0.60 (open), and 13.5 mV at most after
-calibration (25 mV max). Near the trip point the drawn latch decides 2.1 to 5 ns after CLK, later
-than the falling edge on which `cal_ctrl` samples DOUT (project row, 2.4 ns max, open), so the
-calibration steps on the last decision and over-trims small offsets (`doc/failures.rst`). At tt
-the calibrated sigma is 4.00 mV (stretch, 4 mV max). The power bench at tt gives 203.9 uA (130 uA
-max, open), 1,242 fJ a read and 1,205 fJ a write. The core bench of the extraction (`core_read`,
-reads of 62 to 68 mV at SAE, every gate code) made no wrong decision at any corner. The sign-off
-labels these figures "schematic" because every other cell of the slice is simulated from its
-netlist; the core in their netlists is the extraction.
+The offset bench at ss_cold (`signoff sim signoff/sahrix.toml offset --corner ss_cold --samples
+40` on commit 3aebef8, with the bench's step limit at 100 ps instead of the committed 20 ps) gives
+6.04 mV of uncalibrated sigma and 2.53 mV calibrated on the extracted core, a ratio of 0.42 against
+the limit of 0.60, and 6.26 mV at most after calibration (25 mV max). Near the trip point the latch
+decides 2.64 to 3.03 ns after CLK, and in two samples not within the cycle, later than the falling
+edge on which `cal_ctrl` samples DOUT (project row, 2.4 ns max, open with its analysis in
+`doc/failures.rst`). The offset bench was not run at tt on this commit. The power bench at tt gives
+201.8 uA (130 uA max, open), 1,248 fJ a read and 1,173 fJ a write. The core bench of the extraction
+(`core_read`, reads of 60 mV with every gate code, 59.8 to 66.5 mV at SAE) made no wrong decision
+at any of the five corners. The sign-off labels these figures "schematic"
+because every other cell of the slice is simulated from its netlist; the core in their netlists is
+the extraction.
 
 The next table compares the read at tt before and after the sense timer was redesigned.
 
@@ -69,9 +71,11 @@ The next table compares the read at tt before and after the sense timer was rede
 | First cut, SAE chain | schematic | first-cut sign-off run (access), power bench and a two-read slice bench while designing | 1.06 ns | 1,212 mV | 746 fJ |
 | Dummy-path timer | schematic | clean-clone `.ci/run` of commit 5a512f0 | 0.97 ns | 160 mV | 821 fJ |
 | Dummy-path timer, trimmed window | extracted | clean-clone `.ci/run` of commit de67850 | 1.59 ns | 334 mV | 1,242 fJ |
+| Faster latch, direct output drivers, window retrimmed | extracted | `signoff sim` of `march` and `power` on commit 3aebef8 | 1.30 ns | 315 mV | 1,248 fJ |
 
 The read budget (`make budget` on commit de67850, a model fed by block benches on the schematic core) takes its window
-from the same timer. The next table compares its differential at SAE with the march's least.
+from the same timer. The next table compares its differential at SAE with the least of the march
+on the same commit.
 
 | Corner | Budget, schematic core | March, extracted core | Budget over march |
 |---|---|---|---|
