@@ -134,15 +134,15 @@ march      ff_wcs        ran      bit_errors=0 access_ns=1.1808 dv_sae_mv=112.44
 ----------------------
 
 The march was run with the kit's mismatch sections at ss_cold and sf_cold, three fixed seeds each,
-outside CI:
+outside CI, on commit 3aebef8 (the faster latch and the retimed window) and on the extracted core:
 
 .. code-block:: sh
 
-   signoff sim signoff/sahrix.toml march --corner ss_cold --samples 3 -j 3
-   signoff sim signoff/sahrix.toml march --corner sf_cold --samples 3 -j 3
+   signoff sim signoff/sahrix.toml march --corner ss_cold --samples 3 -j 4
+   signoff sim signoff/sahrix.toml march --corner sf_cold --samples 3 -j 4
 
-Only seed 3 of each finished. Seeds 1 and 2 ran at the lowest priority beside a whole CI run and
-were stopped by the bench's 90-minute limit, so they are still open (``signoff/pending``).
+Every seed wrote and read the whole pattern without a bit error. The following table gives each
+seed's figures.
 
 .. list-table::
    :header-rows: 1
@@ -152,14 +152,47 @@ were stopped by the bench's 90-minute limit, so they are still open (``signoff/p
      - Least differential at SAE
      - Largest differential at SAE
      - Access
+   * - ss_cold, 1
+     - 0
+     - 66.3 mV
+     - 104.2 mV
+     - 2.03 ns
+   * - ss_cold, 2
+     - 0
+     - 68.5 mV
+     - 93.8 mV
+     - 2.02 ns
    * - ss_cold, 3
      - 0
-     - 65.1 mV
-     - 92.4 mV
-     - 2.51 ns
+     - 72.3 mV
+     - 95.0 mV
+     - 2.04 ns
+   * - sf_cold, 1
+     - 0
+     - 70.6 mV
+     - 107.1 mV
+     - 1.64 ns
+   * - sf_cold, 2
+     - 0
+     - 71.3 mV
+     - 96.0 mV
+     - 1.63 ns
    * - sf_cold, 3
      - 0
-     - 73.3 mV
-     - 94.7 mV
-     - 1.99 ns
+     - 73.8 mV
+     - 95.8 mV
+     - 1.65 ns
 
+On the circuits of commit de67850 only seed 3 had finished (0 errors, 65.1 mV least at ss_cold and
+73.3 mV at sf_cold); seeds 1 and 2 ran at the lowest priority beside a whole CI run and were stopped
+by the bench's 90-minute limit.
+
+4. Rerun on the faster latch
+----------------------------
+
+The tables of section 2 were made on the circuits of commit de67850. Commit 3aebef8 doubled the
+latch, drove DOUT directly, added the latch-node precharge and shortened the window trim. Of the
+crossings only the march at ss_hot, the one with the least differential before, was run again
+(``signoff sim benches/crossings.toml march --corner ss_hot``): no bit error, 78.6 mV least and
+90.5 mV largest at SAE, 2.08 ns access, 256 mV of bitline swing and 5 clocks to CAL_DONE. The block
+benches, the sense bench and the other four crossing marches were not repeated.

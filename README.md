@@ -90,9 +90,11 @@ bench, where the drawn data line and latch node add about 50 fF more, and it lea
 turning off before SAE. The model agreement row, which will reconcile the two, is still open.
 
 The block benches, the sense bench (a slice read without `cal_ctrl`) and the march were also run at
-the crossings of the supply, temperature and passives ranges (`doc/crossings.rst`). All passed, and
-the march's least differential at SAE there is 61.9 mV (ss_hot, 1.08 V, 85 C), with 2.63 ns the
-slowest access.
+the crossings of the supply, temperature and passives ranges, on the circuits of commit de67850
+(`doc/crossings.rst`). All passed, and the march's least differential at SAE there was 61.9 mV
+(ss_hot, 1.08 V, 85 C). On commit 3aebef8 the march at ss_hot gives 78.6 mV and 2.08 ns, and the
+march with mismatch (three seeds at ss_cold and at sf_cold) made no bit error, with 66.3 mV the
+least differential at SAE.
 
 ## 2. Use
 
