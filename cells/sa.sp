@@ -12,7 +12,7 @@ XMPR OUTR VGR DLB VDD sg13_lv_pmos w=1.0u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u
 * latch
 * NMOS 2.4u x 0.35u and PMOS 1.2u x 0.3u. Each latch node carries about 22 fF of drawn wiring and
 * drains its data line through the pass device. The first drawn latch (NMOS 1.2u, PMOS 0.6u) took
-* 1.3 ns from SAE to NR at ss_cold for an input 2 mV past its trip point, against 0.7 ns now. The
+* 1.3 ns from SAE to NR at ss_cold for an input 2 mV past its trip point, against 0.8 ns now. The
 * PMOS pair lifts the winning node out of the common-mode dip.
 XMN1 OUTL OUTR TAIL VSS sg13_lv_nmos w=2.4u l=0.35u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMN2 OUTR OUTL TAIL VSS sg13_lv_nmos w=2.4u l=0.35u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
@@ -23,13 +23,14 @@ XMP2 OUTR OUTL VDD  VDD sg13_lv_pmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3
 * Without it the losing node recovered only through its pass device and data line, and at
 * ss_cold it was still 19 mV below the other at the next SAE, so every read leaned towards the
 * last decision. It follows PRE_N rather than SAE: the pass devices stay on, so a latch node held
-* at VDD through the bitline development holds the data lines too (42 mV at SAE against 62 mV in
-* the core bench at ss_cold). 0.5u brings a node from 0 V back to VDD in about 0.5 ns at ss_cold.
+* at VDD through the bitline development holds the data lines too (42 mV at SAE against 60 mV in
+* the core bench at ss_cold). A small device, because the node has the whole precharge phase.
 XMPRL OUTL PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPRR OUTR PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * footer
-* 2.0u: regeneration time constant 32 ps at tt, 38 ps at ss_cold
+* 2.0u: regeneration time constant 32 ps at tt and 38 ps at ss_cold with the first latch on the
+* schematic
 XMNF TAIL SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * latch node buffers
@@ -69,7 +70,7 @@ XMPB2 QB  Q    VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 
 * output driver
 * SETN pulls DOUT up and RST pulls it down while SAE is high, one stage after the set or reset
-* gate. Through the SR latch alone DOUT rose three stages after SETN, 0.6 ns at ss_cold. The
+* gate. Through the SR latch alone DOUT rose three stages after SETN, 0.6 ns after NR at ss_cold. The
 * inverter from QB only holds DOUT once SAE falls, and is small so that it barely fights the two.
 XMNRI RST RSTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPRI RST RSTN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
