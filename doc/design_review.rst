@@ -280,5 +280,11 @@ On commit 3aebef8 the marches were run one a corner with ``signoff sim``, five a
 beside an offset run on three, and took 35 to 39 min each. The offset bench at ss_cold took 47 min
 of wall time for 40 samples on three cores with the 100 ps step limit that was tried first. At the
 committed 20 ps limit a single read with the 15 ns first edge took 14 s against 10 s with the 5 ns
-edge, so the offset bench of the next whole run is expected to take about 40 % more CPU time than
+edge, so the offset bench of the next whole run was expected to take about 40 % more CPU time than
 the 243 min above.
+
+The clean-clone ``.ci/run`` of commit cf62cf4 took 3,756 s on 8 cores, of which the slice's spec
+check took 3,632 s (``report.json``). Taken from the logs in the same way, each march took 32 to
+37 min (176 min of CPU time for the five), and the 80 offset samples 205 s at ss_cold and 222 s at
+tt on average, 299 s at most, about 285 min in all, 17 % more than on commit de67850. The whole CI
+stays above the aim of 45 minutes.

@@ -33,9 +33,10 @@ Every bitline pair and the data-line, latch-node and buffer pairs match within 0
 capacitance. The sense timer follows a dummy wordline, ends the wordline pulse and turns the mux
 off at about SAE, and its window is trimmed on the extracted core (`doc/sense_timing.rst`).
 
-The following table gives the march figures of `signoff sim signoff/sahrix.toml march --corner C`
-on commit 3aebef8, one run a corner, on the extracted core. The whole sign-off was not run on that
-commit before these figures were written.
+The following table gives the march figures of the clean-clone `.ci/run` of commit cf62cf4, on the
+extracted core (the same figures as `signoff sim` of the march on commit 3aebef8, whose circuits
+are the same). That run ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the drawn core (DRC,
+LVS, extraction, `core_read` and the layout fault), in 3,756 s on 8 cores.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -51,16 +52,16 @@ trimmed offset asks for. The selected bitline swings 3.0 to 3.1 times that diffe
 the twice that the timer was meant to leave (`doc/failures.rst`). Access at tt, 1.30 ns, meets the
 stretch row of 2.2 ns.
 
-The offset bench at ss_cold (`signoff sim signoff/sahrix.toml offset --corner ss_cold --samples
-40` on commit 3aebef8, with the bench's step limit at 100 ps instead of the committed 20 ps) gives
-6.04 mV of uncalibrated sigma and 2.53 mV calibrated on the extracted core, a ratio of 0.42 against
-the limit of 0.60, and 6.26 mV at most after calibration (25 mV max). Near the trip point the latch
-decides 2.64 to 3.03 ns after CLK, and in two samples not within the cycle, later than the falling
-edge on which `cal_ctrl` samples DOUT (project row, 2.4 ns max, open with its analysis in
-`doc/failures.rst`). The offset bench was not run at tt on this commit. The power bench at tt gives
-201.8 uA (130 uA max, open), 1,248 fJ a read and 1,173 fJ a write. The core bench of the extraction
-(`core_read`, reads of 60 mV with every gate code, 59.8 to 66.5 mV at SAE) made no wrong decision
-at any of the five corners. The sign-off labels these figures "schematic"
+The offset bench of the same run gives, at ss_cold, 6.04 mV of uncalibrated sigma and 2.53 mV
+calibrated on the extracted core, a ratio of 0.42 against the limit of 0.60, and 6.26 mV at most
+after calibration (25 mV max). At tt the calibrated sigma is 2.20 mV (stretch, 4 mV max) against
+6.38 mV uncalibrated. For an input 1 mV past the calibrated trip point the latch sets DOUT 2.64 to
+3.09 ns after CLK at ss_cold and 1.56 to 1.70 ns at tt, and in six samples it did not set DOUT
+within the cycle. At ss_cold that is later than the falling edge on which `cal_ctrl` samples DOUT
+(project row, 2.4 ns max, open with its analysis in `doc/failures.rst`). The power bench at tt
+gives 201.8 uA (130 uA max, open), 1,248 fJ a read and 1,173 fJ a write. The core bench of the
+extraction (`core_read`, reads of 60 mV with every gate code, 59.8 to 66.5 mV at SAE in
+`signoff sim` on commit 3aebef8) made no wrong decision at any of the five corners. The sign-off labels these figures "schematic"
 because every other cell of the slice is simulated from its netlist; the core in their netlists is
 the extraction.
 
@@ -71,7 +72,7 @@ The next table compares the read at tt before and after the sense timer was rede
 | First cut, SAE chain | schematic | first-cut sign-off run (access), power bench and a two-read slice bench while designing | 1.06 ns | 1,212 mV | 746 fJ |
 | Dummy-path timer | schematic | clean-clone `.ci/run` of commit 5a512f0 | 0.97 ns | 160 mV | 821 fJ |
 | Dummy-path timer, trimmed window | extracted | clean-clone `.ci/run` of commit de67850 | 1.59 ns | 334 mV | 1,242 fJ |
-| Faster latch, direct output drivers, window retrimmed | extracted | `signoff sim` of `march` and `power` on commit 3aebef8 | 1.30 ns | 315 mV | 1,248 fJ |
+| Faster latch, direct output drivers, window retrimmed | extracted | clean-clone `.ci/run` of commit cf62cf4 | 1.30 ns | 315 mV | 1,248 fJ |
 
 The read budget (`make budget` on commit de67850, a model fed by block benches on the schematic core) takes its window
 from the same timer. The next table compares its differential at SAE with the least of the march
