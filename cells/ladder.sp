@@ -6,8 +6,9 @@
 * divider, 294 kOhm
 * About 4 uA at 1.2 V. The taps are fixed fractions of VDD (VF = VDD/45, VC = 2 VDD/45).
 * On the schematic the budget's block benches gave 4.7 mV of trip-point shift at ss_cold for VF
-* and 9.9 mV for VC. On the extracted core VC moves the differential at SAE by about 5.7 mV, a
-* sigma of the untrimmed latch (offset bench, 12 samples at ss_cold). Every unit is doubled
+* and 9.9 mV for VC. On the extracted core VC moves the differential at SAE by 6.0 mV at ss_cold
+* and 6.9 mV at tt, about a sigma of the untrimmed latch, and VF by 3.7 mV at tt (offset bench of
+* the clean-clone CI run of commit cf62cf4). Every unit is doubled
 * against the first cut's 147 kOhm, which drew 8 uA of the supply current, so the taps now settle
 * with a time constant of about 3.6 ns after power-up.
 XRB1 NF  VSS VSS rppd w=0.5u l=6u

@@ -193,6 +193,6 @@ by the bench's 90-minute limit.
 The tables of section 2 were made on the circuits of commit de67850. Commit 3aebef8 doubled the
 latch, drove DOUT directly, added the latch-node precharge and shortened the window trim. Of the
 crossings only the march at ss_hot, the one with the least differential before, was run again
-(``signoff sim benches/crossings.toml march --corner ss_hot``): no bit error, 78.6 mV least and
+(``signoff sim benches/crossings.toml march --corner ss_hot``, extracted core): no bit error, 78.6 mV least and
 90.5 mV largest at SAE, 2.08 ns access, 256 mV of bitline swing and 5 clocks to CAL_DONE. The block
 benches, the sense bench and the other four crossing marches were not repeated.
