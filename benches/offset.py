@@ -194,17 +194,18 @@ def at_trip_point(reads, threshold):
 
 
 def latch_nodes(netlist_text):
-    """The sense amplifier's SETN and RSTN inside the core instance, from the core's netlist."""
+    """The sense amplifier's SETN, RSTN, OUTL and OUTR inside the core instance, from the core's netlist."""
     match = re.search(r"(?ims)^\.subckt\s+core\b(.*?)^\.ends", netlist_text)
     if not match:
         raise SimulationError("the netlist holds no .subckt core")
     body = match.group(1)
-    if re.search(r"(?i)\bxsa_setn\b", body) and re.search(r"(?i)\bxsa_rstn\b", body):
-        return "xcor.xsa_setn", "xcor.xsa_rstn"
+    names = ("setn", "rstn", "outl", "outr")
+    if all(re.search(rf"(?i)\bxsa_{name}\b", body) for name in names):
+        return tuple(f"xcor.xsa_{name}" for name in names)
     if re.search(r"(?im)^xsa\s", body):
-        return "xcor.xsa.setn", "xcor.xsa.rstn"
-    raise SimulationError("the core's netlist names no xsa_setn and xsa_rstn (an extraction that did not "
-                          "match its schematic has no net names)")
+        return tuple(f"xcor.xsa.{name}" for name in names)
+    raise SimulationError("the core's netlist names no xsa_setn, xsa_rstn, xsa_outl and xsa_outr (an "
+                          "extraction that did not match its schematic has no net names)")
 
 
 #-------------------------------------------------------------------------------
@@ -224,7 +225,7 @@ class Bench:
         text = self.netlist.read_text()
         if not re.search(r"(?im)^\.subckt\s+core\b", text):
             raise SimulationError(f"{self.netlist} holds no .subckt core: list core in the bench's cells")
-        self.setn, self.rstn = latch_nodes(text)
+        self.setn, self.rstn, self.outl, self.outr = latch_nodes(text)
         self.cosim = self.cosim_definition()
         self.column = column_load() + data_line_load()
         self.runs = 0
@@ -258,19 +259,19 @@ class Bench:
                           ".control", "run", *measures, ".endc", ".end", ""])
 
     def simulate(self, title, dv_by_cycle, drive, stop_ns, measures, names, on_data_lines=False, saved=()):
-        """Runs one deck, counts its reads with SETN and RSTN low together, and returns its printed values."""
+        """Runs one deck, counts its reads with SETN and RSTN low together; returns its values and wave."""
         self.runs += 1
         name = f"run{self.runs:03d}"
-        wave = [f"wrdata {name}.wave v(clk) v({self.setn}) v({self.rstn})"]
-        if "dout" in saved:
-            wave[0] += " v(dout)"
+        columns = ["clk", self.setn, self.rstn] + [node for node in ("dout", "sae", self.outl, self.outr)
+                                                     if node in saved]
+        wave = ["wrdata {} {}".format(f"{name}.wave", " ".join(f"v({node})" for node in columns))]
         measures = ["set wr_singlescale", "set wr_vecnames", *wave, *measures]
         deck = self.deck(title, dv_by_cycle, drive, stop_ns, measures, on_data_lines, saved)
         log = ngspice.run(deck, self.folder, name)
         values = read_results(log, names)
-        wave = measure.read_wave(self.folder / f"{name}.wave", ("time", "clk", self.setn, self.rstn))
+        wave = measure.read_wave(self.folder / f"{name}.wave", ("time", *columns))
         self.both_low += measure.both_low_reads(wave, self.setn, self.rstn, self.vdd)
-        return values
+        return values, wave
 
     def forced(self, code_left, code_right, calibration=False):
         bits = {"sell1": code_left >> 1, "sell0": code_left & 1, "selr1": code_right >> 1, "selr0": code_right & 1}
@@ -290,22 +291,26 @@ class Bench:
                     "let dv_lines = v(dl) - v(dlb)",
                     f"meas tran dv_sae find dv_lines when v(sae)={0.1 * self.vdd} rise=1 td={edge}n",
                     "print dout_end dv_sae"]
-        values = self.simulate(f"read at {dv_mv:g} mV", [dv_mv] * READ_CYCLES, self.forced(*code), stop, measures,
-                               ["dout_end", "dv_sae"], saved=("dout", "dl", "dlb", "sae"))
+        values, _ = self.simulate(f"read at {dv_mv:g} mV", [dv_mv] * READ_CYCLES, self.forced(*code), stop,
+                                  measures, ["dout_end", "dv_sae"], saved=("dout", "dl", "dlb", "sae"))
         return values["dout_end"] > self.vdd / 2, 1000 * values["dv_sae"]
 
     def window_read(self, dv_mv, code):
-        """A calibration read at dv_mv on the data lines: (DOUT is 1 as CLK falls, V(DL)-V(DLB) at SAE in mV)."""
+        """A calibration read at dv_mv on the data lines: (OUTL above OUTR as SAE falls, V(DL)-V(DLB) at SAE in mV).
+
+        The latch's own direction is the decision. DOUT as CLK falls would count a read that has
+        not resolved in the window as the state DOUT had before it, and put the trip point off the
+        latch's by the input needed to resolve within the window.
+        """
         stop = FIRST_NS + PERIOD_NS / 2 + SAMPLE_AFTER_NS
-        measures = [f"meas tran clk_fall when v(clk)={self.vdd / 2} fall=1 td={FIRST_NS}n",
-                    "meas tran dout_end find v(dout) at=clk_fall",
-                    "let dv_lines = v(dl) - v(dlb)",
+        measures = ["let dv_lines = v(dl) - v(dlb)",
                     f"meas tran dv_sae find dv_lines when v(sae)={0.1 * self.vdd} rise=1 td={FIRST_NS}n",
-                    "print dout_end dv_sae"]
-        values = self.simulate(f"calibration read at {dv_mv:g} mV", [dv_mv], self.forced(*code, calibration=True),
-                               stop, measures, ["dout_end", "dv_sae"], on_data_lines=True,
-                               saved=("dout", "dl", "dlb", "sae"))
-        return values["dout_end"] > self.vdd / 2, 1000 * values["dv_sae"]
+                    "print dv_sae"]
+        values, wave = self.simulate(f"calibration read at {dv_mv:g} mV", [dv_mv],
+                                     self.forced(*code, calibration=True), stop, measures, ["dv_sae"],
+                                     on_data_lines=True, saved=("dout", "dl", "dlb", "sae", self.outl, self.outr))
+        split = measure.latch_split_v(wave, self.outl, self.outr, self.vdd, FIRST_NS * 1e-9)
+        return split > 0, 1000 * values["dv_sae"]
 
     def trip_point(self, code, start_mv=0.0, step_mv=UNCAL_STEP_MV, max_widenings=UNCAL_WIDEN, window=False):
         """(source differential, differential at SAE) in mV where the decision flips, at a fixed gate code.
@@ -332,7 +337,7 @@ class Bench:
         names = ["sell1", "sell0", "selr1", "selr0", "cal_done"]
         measures = [f"meas tran {name} find v({name}) at={stop - 0.2}n" for name in names] + ["print " + " ".join(names)]
         drive = COSIM.format(release=RELEASE_NS, release_end=RELEASE_NS + 0.05)
-        values = self.simulate("calibration", [0.0] * (CAL_CYCLES + 2), drive, stop, measures, names, saved=names)
+        values, _ = self.simulate("calibration", [0.0] * (CAL_CYCLES + 2), drive, stop, measures, names, saved=names)
         bits = {name: values[name] > self.vdd / 2 for name in names}
         if not bits["cal_done"]:
             raise SimulationError("cal_ctrl did not finish in the calibration run")
@@ -349,9 +354,8 @@ class Bench:
         stop = FIRST_NS + (DECIDE_CYCLES - 1) * PERIOD_NS + PERIOD_NS / 2 + DECIDE_AFTER_NS
         edge = FIRST_NS + (DECIDE_CYCLES - 1) * PERIOD_NS
         inputs = [threshold_mv - PRIME_MV] * (DECIDE_CYCLES - 1) + [threshold_mv + DECIDE_MV]
-        self.simulate("decision time", inputs, self.forced(*code, calibration=True), stop, [], [],
-                      on_data_lines=True, saved=("dout",))
-        wave = measure.read_wave(self.folder / f"run{self.runs:03d}.wave", ("time", "clk", "dout"))
+        _, wave = self.simulate("decision time", inputs, self.forced(*code, calibration=True), stop, [], [],
+                                on_data_lines=True, saved=("dout",))
         clock = measure.first_crossing(wave, "clk", self.vdd / 2, "rise", (edge - 0.5) * 1e-9, stop * 1e-9)
         if clock is None:
             raise SimulationError("no CLK edge in the decision-time run")

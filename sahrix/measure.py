@@ -359,6 +359,19 @@ def both_low_reads(wave, first, second, vdd):
     return int(np.unique(np.searchsorted(edges, times, side="right")).size)
 
 
+def latch_split_v(wave, first, second, vdd, after):
+    """V(first) - V(second) as SAE falls through VDD/2, the first fall after the time after.
+
+    It is the way the latch went when its window closed, whether or not a set or reset gate
+    had switched by then.
+    """
+    vdd = check_supply(vdd)
+    end = first_crossing(wave, "sae", vdd / 2, "fall", after, wave.time[-1])
+    if end is None:
+        raise WaveError(f"SAE does not fall after {after * 1e9:g} ns")
+    return wave.at(first, end) - wave.at(second, end)
+
+
 #-------------------------------------------------------------------------------
 # Supply current
 #-------------------------------------------------------------------------------

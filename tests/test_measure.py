@@ -709,3 +709,41 @@ def test_both_low_needs_a_supply(vdd):
     wave = measure.read_wave(CASES / "measure_both_low.wave", ("time", "clk", SETN, RSTN))
     with pytest.raises(ValueError):
         measure.both_low_reads(wave, SETN, RSTN, vdd)
+
+
+#-------------------------------------------------------------------------------
+# Latch split as the window closes
+#-------------------------------------------------------------------------------
+
+def latch_wave():
+    # SAE rises at 1 ns and falls through 0.6 V at 3.5 ns; OUTL falls, OUTR recovers.
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-9
+    sae = np.array([0.0, 1.2, 1.2, 1.2, 0.0, 0.0])
+    outl = np.array([1.2, 1.2, 0.6, 0.2, 0.0, 1.2])
+    outr = np.array([1.2, 1.2, 0.7, 0.8, 1.0, 1.2])
+    return Wave({"time": time, "sae": sae, "outl": outl, "outr": outr})
+
+
+def test_latch_split_known_answer():
+    # At 3.5 ns OUTL is 0.1 V and OUTR 0.9 V.
+    assert measure.latch_split_v(latch_wave(), "outl", "outr", VDD, 0.0) == pytest.approx(-0.8)
+
+
+def test_latch_split_order_gives_the_sign():
+    assert measure.latch_split_v(latch_wave(), "outr", "outl", VDD, 0.0) == pytest.approx(0.8)
+
+
+def test_latch_split_is_taken_on_the_falling_edge():
+    # On SAE's rising edge, at 0.5 ns, the nodes are still equal.
+    wave = latch_wave()
+    assert abs(measure.latch_split_v(wave, "outl", "outr", VDD, 0.0)) > 0.5
+
+
+def test_latch_split_without_an_sae_fall_fails():
+    with pytest.raises(WaveError, match="SAE does not fall"):
+        measure.latch_split_v(latch_wave(), "outl", "outr", VDD, 4.0e-9)
+
+
+def test_latch_split_without_its_nodes_fails():
+    with pytest.raises(WaveError, match="no column"):
+        measure.latch_split_v(latch_wave(), "outl", "xcor.xsa_outr", VDD, 0.0)

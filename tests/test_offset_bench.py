@@ -135,11 +135,19 @@ def test_growth_is_the_change_of_magnitude():
 #-------------------------------------------------------------------------------
 
 def test_latch_nodes_of_an_extraction():
-    assert offset.latch_nodes((CASES / "offset_core_flat.sp").read_text()) == ("xcor.xsa_setn", "xcor.xsa_rstn")
+    assert offset.latch_nodes((CASES / "offset_core_flat.sp").read_text()) == (
+        "xcor.xsa_setn", "xcor.xsa_rstn", "xcor.xsa_outl", "xcor.xsa_outr")
 
 
 def test_latch_nodes_of_the_schematic():
-    assert offset.latch_nodes((CASES / "offset_core_hierarchical.sp").read_text()) == ("xcor.xsa.setn", "xcor.xsa.rstn")
+    assert offset.latch_nodes((CASES / "offset_core_hierarchical.sp").read_text()) == (
+        "xcor.xsa.setn", "xcor.xsa.rstn", "xcor.xsa.outl", "xcor.xsa.outr")
+
+
+def test_latch_nodes_need_the_latch_outputs_too():
+    text = (CASES / "offset_core_flat.sp").read_text().replace("xsa_outr", "net_7")
+    with pytest.raises(SimulationError, match="xsa_outr"):
+        offset.latch_nodes(text)
 
 
 @pytest.mark.parametrize("case", ["offset_core_unnamed.sp", "offset_cells_no_core.sp"])
@@ -192,3 +200,9 @@ def test_calibration_read_puts_the_input_on_the_data_lines(bench):
 def test_decks_save_set_and_reset(bench):
     deck = bench.deck("read", [4.0], bench.forced(0, 0), 20, [], saved=("dout",))
     assert ".save v(clk) v(xcor.xsa_setn) v(xcor.xsa_rstn) v(dout)" in deck
+
+
+def test_calibration_reads_save_the_latch_nodes(bench):
+    deck = bench.deck("window", [1.0], bench.forced(0, 0, calibration=True), 17.7, [], on_data_lines=True,
+                      saved=("sae", bench.outl, bench.outr))
+    assert "v(xcor.xsa_outl) v(xcor.xsa_outr)" in deck
