@@ -224,6 +224,13 @@ def via45(x, y):
     box(METAL5, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def via35(x, y):
+    """Metal3 to Metal5, its Metal4 pad long enough for the minimum area."""
+    via34(x, y)
+    via45(x, y)
+    box(METAL4, x - 0.1, y - 0.37, x + 0.1, y + 0.37)
+
+
 # ------------------------------------------------------------------------------
 # Placements: one diffusion, its gates side by side
 # ------------------------------------------------------------------------------
@@ -272,6 +279,7 @@ class Row:
         self.terminals = []   # (net, x, y)
         self.y = None         # edge of the diffusions away from the channel
         self.right_tap = True
+        self.below = []       # x of terminals joined on Metal1 beyond the diffusions
 
     def v(self, offset):
         return self.y + offset if self.up else self.y - offset
@@ -326,6 +334,10 @@ def draw_placement(row, p):
         for index in range(count):
             bottom = (tall - span) / 2 + index * 0.34
             rect(CONT, x - 0.08, bottom, x + 0.08, bottom + 0.16)
+        if net in BELOW:
+            rect(METAL1, x - 0.13, -0.44, x + 0.13, max(tall, 0.36))
+            row.below.append(x)
+            continue
         rect(METAL1, x - 0.13, 0, x + 0.13, max(tall, 0.36))
         if net not in INTERNAL:
             via12(x, row.v(tall / 2))
@@ -431,10 +443,14 @@ DECODE = [decode_pair("0", "1", "1"), decode_pair("3", "2", "0")]
 # Sense amplifier rows, bottom to top
 # ------------------------------------------------------------------------------
 def common_centroid(a, b, fingers, rail, centre=None):
-    """Dummy, A, B, centre, B, A, dummy: each device's fingers mirrored about the axis."""
+    """Dummy, A, B, centre, B, A, dummy: each device's fingers mirrored about the axis.
+
+    The drains face the dummies and the sources face each other, so that no drain of A stands
+    beside a drain of B.
+    """
     centre = centre or [dummy(a, fingers, rail)]
-    return ([dummy(a, fingers, rail), finger(a, fingers), finger(b, fingers, True)] + centre
-            + [finger(b, fingers), finger(a, fingers, True), dummy(a, fingers, rail)])
+    return ([dummy(a, fingers, rail), finger(a, fingers, True), finger(b, fingers)] + centre
+            + [finger(b, fingers, True), finger(a, fingers), dummy(a, fingers, rail)])
 
 
 SA = [
@@ -527,6 +543,10 @@ def count_terminals():
 # nodes inside one diffusion, as the series nodes of a stack, need no track
 INTERNAL = {net for net, count in count_terminals().items() if count == 1}
 
+# The latch's common source is joined beyond its row's diffusions, so that no track of it runs
+# between the latch nodes and their rows.
+BELOW = {"TAIL"}
+
 
 def collect(row):
     """Nets with the x of each terminal, before the row is drawn; taps at both ends."""
@@ -541,12 +561,13 @@ def collect(row):
         left, right = min(left, -1.0), max(right, 4 * COLUMN + 1.0)
     row.taps = [round(left, 3)] + ([round(right, 3)] if row.right_tap else [])
     found += [(rail, x) for x in row.taps]
-    return [(net, x) for net, x in found if not on_bitline(net) and net not in INTERNAL]
+    return [(net, x) for net, x in found if not on_bitline(net) and net not in INTERNAL and net not in BELOW]
 
 
 # Sandwiched pairs from the A row up. The cut devices' PL and PR sit below DL and DLB, so that no
 # PL stub from the cut row runs up beside a DLB stub from the pass row, which the common centroid
 # puts nearer the axis than DL.
+SHIELDED = {"OUTL", "VGL", "RSTN"}
 SANDWICH_ORDER = ["QB", "RSTN", "NL", "OUTL", "PL", "DL", "VGL"]
 
 
@@ -611,6 +632,11 @@ class Channel:
                 if side_of(left) != side_of(right):
                     side = "M"
                 if overlaps(el, er):
+                    if left in SHIELDED and side == "M":
+                        # a shielded pair goes to the side of the row that holds most of its stubs
+                        count_a = sum(n == left for n, _ in self.nets_a)
+                        count_b = sum(n == left for n, _ in self.nets_b)
+                        side = "A" if count_a > count_b else "B" if count_b > count_a else "M"
                     sandwiches[side].append((left, right))
                 else:
                     groups[side].append([(left, el), (right, er)])
@@ -632,7 +658,10 @@ class Channel:
                 # a rail on both sides, so that each net of the pair has the other and a rail beside it
                 if plan[-1] != [(rail, None)]:
                     plan.append([(rail, None)])
-                plan += [[(left, self.extent(left))], [(right, self.extent(right))], [(rail, None)]]
+                if left in SHIELDED:
+                    plan += [[(left, self.extent(left))], [(rail, None)], [(right, self.extent(right))], [(rail, None)]]
+                else:
+                    plan += [[(left, self.extent(left))], [(right, self.extent(right))], [(rail, None)]]
             levels = []
             for group in sorted(groups[side], key=order):
                 fit(levels, group)
@@ -684,7 +713,12 @@ MAIN = channels[:FIRST_DECODE]
 
 # spines: net -> [x], fixed where the floorplan asks for it
 # PRE_N runs up beside the column block, outside the bitlines and away from the select spines.
-FIXED = {"DL": [AXIS - 1.3], "DLB": [AXIS + 1.3], "PRE_N": [AXIS + 6.3]}
+FIXED = {"DL": [AXIS - 1.3], "DLB": [AXIS + 1.3], "PRE_N": [AXIS + 6.3],
+         "OUTL": [AXIS - 4 * SPINE], "OUTR": [AXIS + 4 * SPINE], "VGL": [AXIS - 12 * SPINE], "VGR": [AXIS + 12 * SPINE]}
+
+# The latch nodes and the taps rise on Metal5, above their own Metal4 column, and VDD on Metal4
+# and Metal5 runs between the latch nodes.
+RAISED = {"OUTL", "OUTR", "VGL", "VGR"}
 for column in range(4):
     FIXED["SEL_N%d" % column] = [ZONE[2 * column]]
     FIXED["SEL%d" % column] = [ZONE[2 * column + 1]]
@@ -702,6 +736,12 @@ RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
                ("VDD", round(sa_left - 1.08, 3), list(range(len(SA)))),
                ("VSS", round(decode_left - 0.6, 3), DECODE_CHANNELS),
                ("VDD", round(decode_left - 1.08, 3), DECODE_CHANNELS)]
+
+# VDD spines beside the latch-node and tap spines, over the channels that those spines serve
+LATCH_CHANNELS = [index for index, c in enumerate(channels[:len(SA)]) if "OUTL" in c.nets]
+TAP_CHANNELS = list(range(len(SA)))
+SHIELDS = [(AXIS, LATCH_CHANNELS)]
+RAIL_SPINES += [("VDD", round(x, 3), served) for x, served in SHIELDS]
 assert ZONE[0] <= RAIL_SPINES[3][1] - SPINE, "select spines run into the rails of the sense amplifier"
 
 
@@ -895,6 +935,8 @@ for c in channels:
             draw_placement(row, p)
         for x in row.taps:
             draw_tap(row, x)
+        if row.below:
+            box(METAL1, min(row.below) - 0.13, row.v(-0.44), max(row.below) + 0.13, row.v(-0.18))
         # one implant over the row, because the gaps between diffusions are below the pSD space
         if row.pmos:
             tall = max(max(p.w, 0.3) for p in row.placements)
@@ -904,17 +946,24 @@ for c in channels:
     sandwich = {}
     landings = {}
     for i, level in enumerate(c.levels[:-1]):
-        nxt = c.levels[i + 1]
-        if len(level) == 1 and len(nxt) == 1 and MIRROR.get(level[0]) == nxt[0]:
-            sandwich[level[0]] = nxt[0]
-            sandwich[nxt[0]] = level[0]
+        for nxt in c.levels[i + 1:i + 3]:
+            if len(level) == 1 and len(nxt) == 1 and MIRROR.get(level[0]) == nxt[0]:
+                sandwich[level[0]] = nxt[0]
+                sandwich[nxt[0]] = level[0]
+    # A shielded pair with as many stubs of each net from either row takes its own nearer track,
+    # since the two rows then give each net the same lengths.
+    stubs = lambda row, net: sum(n == net for n, _, _ in row.terminals)
+    balanced = {net for net in sandwich if net in SHIELDED | {MIRROR[n] for n in SHIELDED}
+                and stubs(c.a, net) == stubs(c.b, net) == stubs(c.a, sandwich[net]) == stubs(c.b, sandwich[net])}
     for row in (c.a, c.b):
         for net, x, ty in row.terminals:
-            if on_bitline(net) or net in INTERNAL:
+            if on_bitline(net) or net in INTERNAL or net in BELOW:
                 continue
             ys = track_y[(c.index, net)] + track_y.get((c.index, sandwich.get(net)), [])
             target = min(ys, key=lambda t: abs(t - ty))
-            if net in sandwich:
+            if net in balanced:
+                target = min(track_y[(c.index, net)], key=lambda t: abs(t - ty))
+            elif net in sandwich:
                 target = max(ys) if row.up else min(ys)
             own = min(track_y[(c.index, net)], key=lambda t: abs(t - target))
             box(METAL2, x - 0.1, min(ty, target) - 0.15, x + 0.1, max(ty, target) + 0.15)
@@ -949,6 +998,7 @@ for c in channels:
 # Spines on Metal4
 # ------------------------------------------------------------------------------
 lines = []   # (net, x, bottom, top)
+RAISED_RAILS = {("VDD", round(x, 3)) for x, _ in SHIELDS}
 for net, xs in spines.items():
     for x in xs:
         first, last = span[(net, x)]
@@ -960,7 +1010,12 @@ for net, xs in spines.items():
         if not ys:
             raise SystemExit(f"spine of {net} at {x} meets no track")
         for ty in ys:
+            if net in RAISED:
+                via35(x, ty)
+                continue
             via34(x, ty)
+            if (net, x) in RAISED_RAILS:
+                via45(x, ty)
         lines.append([net, x, min(ys) - 0.15, max(ys) + 0.15])
 
 # spines of a mirrored pair span the same height, so that each runs as far beside its neighbours
@@ -1056,7 +1111,7 @@ for (net, hy), xs in joins.items():
         box(METAL1, min(xs) - 0.23, hy - 0.15, max(xs) + 0.23, hy + 0.15)
 
 # ladder ends and taps to Metal3 lines under the block, each to its spine
-UNDER = {"VSS": -0.5, "VF": -0.94, "VC": -1.38, "VDD": -1.82, "VGL": -2.26, "VGR": -2.7}
+UNDER = {"VSS": -0.5, "VF": -0.94, "VGL": -1.38, "VC": -1.82, "VGR": -2.26, "VDD": -2.7}
 under_ends = {net: [] for net in UNDER}
 for net in ("VSS", "VF", "VC", "VDD"):
     x = max(hx for n, hx, hy in heads if n == net and hy < LADDER_Y)
@@ -1071,7 +1126,10 @@ def spine_down(net, x, to_y):
     for line in lines:
         if line[0] == net and abs(line[1] - x) < 1e-6:
             line[2] = min(line[2], to_y - 0.15)
-            via34(x, to_y)
+            if net in RAISED:
+                via35(x, to_y)
+            else:
+                via34(x, to_y)
             under_ends[net].append(x)
             return
     raise SystemExit(f"{net} has no spine at {x}")
@@ -1152,7 +1210,12 @@ for net, xs in under_ends.items():
     box(METAL3, min(xs) - 0.15, UNDER[net] - 0.1, max(xs) + 0.15, UNDER[net] + 0.1)
 
 for net, x, bottom, top in lines:
+    if net in RAISED:
+        box(METAL5, x - 0.1, bottom, x + 0.1, top)
+        continue
     box(METAL4, x - 0.1, bottom, x + 0.1, top)
+    if (net, x) in RAISED_RAILS:
+        box(METAL5, x - 0.1, bottom, x + 0.1, top)
 
 # spines of two nets must keep their pitch wherever they run side by side
 for index, (net, x, low, high) in enumerate(lines):
