@@ -274,12 +274,13 @@ def stack(names, terminals, fingers=1):
 class Row:
     """Devices along one line, heads towards the channel that the row shares with its partner."""
 
-    def __init__(self, pmos, placements, up):
+    def __init__(self, pmos, placements, up, below=()):
         self.pmos, self.placements, self.up = pmos, placements, up
         self.terminals = []   # (net, x, y)
         self.y = None         # edge of the diffusions away from the channel
         self.right_tap = True
-        self.below = []       # x of terminals joined on Metal1 beyond the diffusions
+        self.below_nets = set(below)   # joined on Metal1 beyond the diffusions, with no track
+        self.below = []                # x of those terminals
 
     def v(self, offset):
         return self.y + offset if self.up else self.y - offset
@@ -334,7 +335,7 @@ def draw_placement(row, p):
         for index in range(count):
             bottom = (tall - span) / 2 + index * 0.34
             rect(CONT, x - 0.08, bottom, x + 0.08, bottom + 0.16)
-        if net in BELOW:
+        if net in row.below_nets:
             rect(METAL1, x - 0.13, -0.44, x + 0.13, max(tall, 0.36))
             row.below.append(x)
             continue
@@ -448,7 +449,7 @@ def common_centroid(a, b, fingers, rail, centre=None):
     The drains face the dummies and the sources face each other, so that no drain of A stands
     beside a drain of B.
     """
-    centre = centre or [dummy(a, fingers, rail)]
+    centre = [dummy(a, fingers, rail)] if centre is None else centre
     return ([dummy(a, fingers, rail), finger(a, fingers, True), finger(b, fingers)] + centre
             + [finger(b, fingers, True), finger(a, fingers), dummy(a, fingers, rail)])
 
@@ -489,13 +490,16 @@ SA = [
                  at(AXIS + 0.36,
                     stack(["XMNS1", "XMNS1", "XMNS2", "XMNS3", "XMNS3"],
                           ["SETM", "SETN", "SETM", "SETK", "VSS", "SETK"], 2))], False)),
-    # latch node buffers
-    (Row(False, centred(common_centroid("XMNBL", "XMNBR", 2, "VSS")), True),
-     Row(True, centred(common_centroid("XMPBL", "XMPBR", 2, "VDD")), False)),
-    # latch and footer
-    (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [finger("XMNF", 2, True), finger("XMNF", 2)])),
+    # latch node buffers, the footer between the NMOS halves
+    (Row(False, centred(common_centroid("XMNBL", "XMNBR", 2, "VSS", [stack(["XMNF"] * 2, ["TAIL", "VSS", "TAIL"], 2)])),
          True),
-     Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD")), False)),
+     Row(True, centred(common_centroid("XMPBL", "XMPBR", 2, "VDD")), False)),
+    # latch
+    # The halves of both rows abut at the axis, so that every stub faces one of its own net or a
+    # rail across the channel. The common source is joined below the NMOS row and rises to the
+    # footer on a spine of its own.
+    (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [])), True, below=["TAIL"]),
+     Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD", [])), False)),
     # losing side cut, latch node and data-line precharge, then the pass devices
     (Row(True, centred([finger("XPBLD", flip=True), finger("XMPRL"), finger("XMCL", 2), finger("XMCL", 2, True),
                         finger("XEQD", flip=True), finger("XMCR", 2), finger("XMCR", 2, True),
@@ -505,6 +509,11 @@ SA = [
      Row(True, centred(common_centroid("XMPL", "XMPR", 2, "VDD", [dummy("XMPL", 2, "VDD"), dummy("XMPL", 2, "VDD")])),
          False)),
 ]
+
+# Latch channel: each node's track nearest the row of its own NMOS drains or PMOS drains, both
+# rails between the nodes.
+LATCH = 4
+SA_LEVELS = {LATCH: [["OUTL"], ["VSS"], ["VDD"], ["OUTR"]]}
 
 COLUMNS = [
     (Row(False, column_row(gate_a("XTN")), True),
@@ -543,10 +552,6 @@ def count_terminals():
 # nodes inside one diffusion, as the series nodes of a stack, need no track
 INTERNAL = {net for net, count in count_terminals().items() if count == 1}
 
-# The latch's common source is joined beyond its row's diffusions, so that no track of it runs
-# between the latch nodes and their rows.
-BELOW = {"TAIL"}
-
 
 def collect(row):
     """Nets with the x of each terminal, before the row is drawn; taps at both ends."""
@@ -561,7 +566,7 @@ def collect(row):
         left, right = min(left, -1.0), max(right, 4 * COLUMN + 1.0)
     row.taps = [round(left, 3)] + ([round(right, 3)] if row.right_tap else [])
     found += [(rail, x) for x in row.taps]
-    return [(net, x) for net, x in found if not on_bitline(net) and net not in INTERNAL and net not in BELOW]
+    return [(net, x) for net, x in found if not on_bitline(net) and net not in INTERNAL and net not in row.below_nets]
 
 
 # Sandwiched pairs from the A row up. The cut devices' PL and PR sit below DL and DLB, so that no
@@ -590,7 +595,7 @@ class Channel:
     def extent(self, net):
         xs = [x for n, x in self.nets_a + self.nets_b if n == net] + self.extra.get(net, [])
         left, right = min(xs) - 0.15, max(xs) + 0.15
-        if self.fixed and net not in RAILS:
+        if self.fixed and self.index >= len(SA) and net not in RAILS:
             # a track that reaches into a column crosses both of its bitlines
             for column in range(4):
                 start, end = column * COLUMN + BL_X - 0.3, column * COLUMN + BLB_X + 0.3
@@ -667,6 +672,8 @@ class Channel:
                 fit(levels, group)
             plan += levels[::-1] if side == "B" else levels
         if plan[-1] != [(rail_b, None)]:
+            if plan[-1][0][1] is None:
+                plan.pop()   # the last pair's closing rail, where the row's own rail will do
             plan.append([(rail_b, None)])
         self.levels = [[net for net, _ in level] for level in plan]
         self.sandwiched = {net for pair in sum(sandwiches.values(), []) for net in pair}
@@ -704,7 +711,7 @@ class Channel:
 # ------------------------------------------------------------------------------
 # Floorplan: pairs of rows, each pair facing one channel
 # ------------------------------------------------------------------------------
-channels = [Channel(index, a, b) for index, (a, b) in enumerate(SA)]
+channels = [Channel(index, a, b, SA_LEVELS.get(index)) for index, (a, b) in enumerate(SA)]
 channels += [Channel(len(SA) + index, a, b, levels)
              for index, ((a, b), levels) in enumerate(zip(COLUMNS, COLUMN_LEVELS))]
 FIRST_DECODE = len(channels)
@@ -740,7 +747,7 @@ RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
 # VDD spines beside the latch-node and tap spines, over the channels that those spines serve
 LATCH_CHANNELS = [index for index, c in enumerate(channels[:len(SA)]) if "OUTL" in c.nets]
 TAP_CHANNELS = list(range(len(SA)))
-SHIELDS = [(AXIS, LATCH_CHANNELS)]
+SHIELDS = [(AXIS, LATCH_CHANNELS[-1:])]
 RAIL_SPINES += [("VDD", round(x, 3), served) for x, served in SHIELDS]
 assert ZONE[0] <= RAIL_SPINES[3][1] - SPINE, "select spines run into the rails of the sense amplifier"
 
@@ -774,6 +781,7 @@ for net, x, served in RAIL_SPINES:
 for net, xs in FIXED.items():
     for x in xs:
         assert claim(net, x, min(spread[net]), max(spread[net])), net
+assert claim("TAIL", AXIS, LATCH - 1, LATCH)
 
 # VF and VC reach the selectors from the ladder on spines of their own
 LADDER_RIGHT = round(sa_left - 2.2, 3)
@@ -957,7 +965,7 @@ for c in channels:
                 and stubs(c.a, net) == stubs(c.b, net) == stubs(c.a, sandwich[net]) == stubs(c.b, sandwich[net])}
     for row in (c.a, c.b):
         for net, x, ty in row.terminals:
-            if on_bitline(net) or net in INTERNAL or net in BELOW:
+            if on_bitline(net) or net in INTERNAL:
                 continue
             ys = track_y[(c.index, net)] + track_y.get((c.index, sandwich.get(net)), [])
             target = min(ys, key=lambda t: abs(t - ty))
@@ -1017,6 +1025,21 @@ for net, xs in spines.items():
             if (net, x) in RAISED_RAILS:
                 via45(x, ty)
         lines.append([net, x, min(ys) - 0.15, max(ys) + 0.15])
+
+# common source: from the footer's track up to its Metal1 line below the latch's NMOS row
+latch_nmos = channels[LATCH].a
+tail_y = latch_nmos.v(-0.31)
+for line in lines:
+    if line[0] == "TAIL":
+        line[3] = tail_y + 0.15
+via12(AXIS, tail_y)
+via23(AXIS, tail_y)
+via34(AXIS, tail_y)
+box(METAL2, AXIS - 0.37, tail_y - 0.1, AXIS + 0.37, tail_y + 0.1)
+box(METAL3, AXIS - 0.37, tail_y - 0.1, AXIS + 0.37, tail_y + 0.1)
+
+# The VDD line between the latch nodes on Metal5 runs as far down as they do.
+raised_low = min(line[2] for line in lines if line[0] in ("OUTL", "OUTR"))
 
 # spines of a mirrored pair span the same height, so that each runs as far beside its neighbours
 for left, right in PAIRS:
@@ -1215,7 +1238,7 @@ for net, x, bottom, top in lines:
         continue
     box(METAL4, x - 0.1, bottom, x + 0.1, top)
     if (net, x) in RAISED_RAILS:
-        box(METAL5, x - 0.1, bottom, x + 0.1, top)
+        box(METAL5, x - 0.1, min(bottom, raised_low), x + 0.1, top)
 
 # spines of two nets must keep their pitch wherever they run side by side
 for index, (net, x, low, high) in enumerate(lines):
