@@ -240,6 +240,7 @@ class Placement:
     def __init__(self, terminals, gates, w, l, pmos, pitch=TERMINAL):
         self.terminals, self.gates, self.w, self.l, self.pmos, self.pitch = terminals, gates, w, l, pmos, pitch
         self.x = None
+        self.far = False   # gate heads beyond the diffusions, away from the channel
 
     @property
     def width(self):
@@ -257,6 +258,18 @@ def dummy(name, fingers, rail):
     _, _, _, size, pmos = DEVICES[name]
     w, l = SIZES[size]
     return Placement([rail, rail], [rail], w / fingers, l, pmos)
+
+
+def outward(placement):
+    placement.far = True
+    return placement
+
+
+def wide_dummy(name, fingers, rail):
+    """A dummy with two gates, as wide as a two-finger device."""
+    _, _, _, size, pmos = DEVICES[name]
+    w, l = SIZES[size]
+    return Placement([rail] * 3, [rail] * 2, w / fingers, l, pmos)
 
 
 def stack(names, terminals, fingers=1):
@@ -281,6 +294,7 @@ class Row:
         self.right_tap = True
         self.below_nets = set(below)   # joined on Metal1 beyond the diffusions, with no track
         self.below = []                # x of those terminals
+        self.far_heads = []            # (net, x, y) of gate heads beyond the diffusions
 
     def v(self, offset):
         return self.y + offset if self.up else self.y - offset
@@ -336,7 +350,7 @@ def draw_placement(row, p):
             bottom = (tall - span) / 2 + index * 0.34
             rect(CONT, x - 0.08, bottom, x + 0.08, bottom + 0.16)
         if net in row.below_nets:
-            rect(METAL1, x - 0.13, -0.44, x + 0.13, max(tall, 0.36))
+            rect(METAL1, x - 0.13, -0.9, x + 0.13, max(tall, 0.36))
             row.below.append(x)
             continue
         rect(METAL1, x - 0.13, 0, x + 0.13, max(tall, 0.36))
@@ -348,6 +362,14 @@ def draw_placement(row, p):
     head = tall + 0.16
     half = max(p.l, 0.3) / 2
     for x, net in zip(gates, p.gates):
+        if p.far:
+            rect(GATPOLY, x - p.l / 2, -0.39, x + p.l / 2, channel[1] + 0.18)
+            rect(GATPOLY, x - half, -0.39, x + half, -0.09)
+            rect(CONT, x - 0.08, -0.32, x + 0.08, -0.16)
+            rect(METAL1, x - 0.15, -0.39, x + 0.15, -0.09)
+            via12(x, row.v(-0.24))
+            row.far_heads.append((net, x, row.v(-0.24)))
+            continue
         rect(GATPOLY, x - p.l / 2, channel[0] - 0.18, x + p.l / 2, head)
         rect(GATPOLY, x - half, head - 0.07, x + half, head + 0.23)
         rect(CONT, x - 0.08, head, x + 0.08, head + 0.16)
@@ -490,16 +512,15 @@ SA = [
                  at(AXIS + 0.36,
                     stack(["XMNS1", "XMNS1", "XMNS2", "XMNS3", "XMNS3"],
                           ["SETM", "SETN", "SETM", "SETK", "VSS", "SETK"], 2))], False)),
-    # latch node buffers, the footer between the NMOS halves
-    (Row(False, centred(common_centroid("XMNBL", "XMNBR", 2, "VSS", [stack(["XMNF"] * 2, ["TAIL", "VSS", "TAIL"], 2)])),
-         True),
+    # latch node buffers
+    (Row(False, centred(common_centroid("XMNBL", "XMNBR", 2, "VSS")), True),
      Row(True, centred(common_centroid("XMPBL", "XMPBR", 2, "VDD")), False)),
-    # latch
-    # The halves of both rows abut at the axis, so that every stub faces one of its own net or a
-    # rail across the channel. The common source is joined below the NMOS row and rises to the
-    # footer on a spine of its own.
-    (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [])), True, below=["TAIL"]),
-     Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD", [])), False)),
+    # latch and footer
+    # The common source is joined below the NMOS row, and SAE reaches the footer's gates there too,
+    # so that only the latch nodes and the rails use the channel.
+    (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [outward(stack(["XMNF"] * 2, ["TAIL", "VSS", "TAIL"], 2))])),
+         True, below=["TAIL"]),
+     Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD", [wide_dummy("XMP1", 2, "VDD")])), False)),
     # losing side cut, latch node and data-line precharge, then the pass devices
     (Row(True, centred([finger("XPBLD", flip=True), finger("XMPRL"), finger("XMCL", 2), finger("XMCL", 2, True),
                         finger("XEQD", flip=True), finger("XMCR", 2), finger("XMCR", 2, True),
@@ -510,8 +531,8 @@ SA = [
          False)),
 ]
 
-# Latch channel: each node's track nearest the row of its own NMOS drains or PMOS drains, both
-# rails between the nodes.
+# Latch channel: each node's track nearest the row that holds its short stubs, both rails between
+# the two nodes.
 LATCH = 4
 SA_LEVELS = {LATCH: [["OUTL"], ["VSS"], ["VDD"], ["OUTR"]]}
 
@@ -558,7 +579,8 @@ def collect(row):
     found = []
     for p in row.placements:
         found += [(net, p.x + 2 * k * p.pitch) for k, net in enumerate(p.terminals)]
-        found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates)]
+        if not p.far:
+            found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates)]
     rail = "VDD" if row.pmos else "VSS"
     left, right = row.left - 0.7, row.right + 0.7
     if any(on_bitline(net) for net, _ in found):
@@ -573,6 +595,7 @@ def collect(row):
 # PL stub from the cut row runs up beside a DLB stub from the pass row, which the common centroid
 # puts nearer the axis than DL.
 SHIELDED = {"OUTL", "VGL", "RSTN"}
+shielded = SHIELDED | {MIRROR[net] for net in SHIELDED}
 SANDWICH_ORDER = ["QB", "RSTN", "NL", "OUTL", "PL", "DL", "VGL"]
 
 
@@ -682,8 +705,10 @@ class Channel:
     def lift(self):
         """Moves a net up past every A-row stub that its B-row stubs would meet at the same x."""
         for _ in range(200):
+            # a net with two tracks is met by each row at the track nearer to it
             level = {net: i for i, nets in enumerate(self.levels) for net in nets}
-            top = {n: max(level[n], level[MIRROR[n]]) if n in self.sandwiched else level[n] for n in level}
+            first = {net: i for i, nets in reversed(list(enumerate(self.levels))) for net in nets}
+            top = {n: max(level[n], level[MIRROR[n]]) if n in self.sandwiched else first[n] for n in level}
             bottom = {n: min(level[n], level[MIRROR[n]]) if n in self.sandwiched else level[n] for n in level}
             clash = None
             for a, xa in self.nets_a:
@@ -781,7 +806,7 @@ for net, x, served in RAIL_SPINES:
 for net, xs in FIXED.items():
     for x in xs:
         assert claim(net, x, min(spread[net]), max(spread[net])), net
-assert claim("TAIL", AXIS, LATCH - 1, LATCH)
+assert claim("SAE", AXIS, min(spread["SAE"]), LATCH)
 
 # VF and VC reach the selectors from the ladder on spines of their own
 LADDER_RIGHT = round(sa_left - 2.2, 3)
@@ -876,6 +901,7 @@ def stack_up(group, y):
     for c in group:
         if previous is not None:
             y += 1.1 if previous != c.a.pmos else 0.6
+            y += 0.4 if c.a.below_nets else 0.0
         c.a.y = y
         base = y + c.a.reach + 0.45
         c.tracks = [round(base + i * TRACK, 3) for i in range(len(c.levels))]
@@ -944,7 +970,7 @@ for c in channels:
         for x in row.taps:
             draw_tap(row, x)
         if row.below:
-            box(METAL1, min(row.below) - 0.13, row.v(-0.44), max(row.below) + 0.13, row.v(-0.18))
+            box(METAL1, min(row.below) - 0.13, row.v(-0.9), max(row.below) + 0.13, row.v(-0.64))
         # one implant over the row, because the gaps between diffusions are below the pSD space
         if row.pmos:
             tall = max(max(p.w, 0.3) for p in row.placements)
@@ -961,7 +987,7 @@ for c in channels:
     # A shielded pair with as many stubs of each net from either row takes its own nearer track,
     # since the two rows then give each net the same lengths.
     stubs = lambda row, net: sum(n == net for n, _, _ in row.terminals)
-    balanced = {net for net in sandwich if net in SHIELDED | {MIRROR[n] for n in SHIELDED}
+    balanced = {net for net in sandwich if net in shielded
                 and stubs(c.a, net) == stubs(c.b, net) == stubs(c.a, sandwich[net]) == stubs(c.b, sandwich[net])}
     for row in (c.a, c.b):
         for net, x, ty in row.terminals:
@@ -993,11 +1019,15 @@ for c in channels:
     for level, ty in zip(c.levels, c.tracks):
         for net in level:
             left, right = c.extent(net)
-            if net in sandwich:
+            if net in sandwich and net not in shielded:
                 # Every sandwiched track of the channel is as long as the longest of them, so that
                 # the stubs of each pair cross the same tracks.
-                ends = [c.extent(other) for other in sandwich]
+                ends = [c.extent(other) for other in sandwich if other not in shielded]
                 left, right = min(e[0] for e in ends), max(e[1] for e in ends)
+            elif net in shielded and MIRROR[net] in c.nets:
+                # a shielded pair's tracks are mirror images of each other
+                image = c.extent(MIRROR[net])
+                left, right = min(left, 2 * AXIS - image[1]), max(right, 2 * AXIS - image[0])
             if right - left < 0.8:
                 left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
             box(METAL3, left, ty - 0.1, right, ty + 0.1)
@@ -1026,17 +1056,16 @@ for net, xs in spines.items():
                 via45(x, ty)
         lines.append([net, x, min(ys) - 0.15, max(ys) + 0.15])
 
-# common source: from the footer's track up to its Metal1 line below the latch's NMOS row
-latch_nmos = channels[LATCH].a
-tail_y = latch_nmos.v(-0.31)
+# SAE up to the footer's gate heads below the latch's NMOS row
+heads = channels[LATCH].a.far_heads
+sae_y = heads[0][2]
 for line in lines:
-    if line[0] == "TAIL":
-        line[3] = tail_y + 0.15
-via12(AXIS, tail_y)
-via23(AXIS, tail_y)
-via34(AXIS, tail_y)
-box(METAL2, AXIS - 0.37, tail_y - 0.1, AXIS + 0.37, tail_y + 0.1)
-box(METAL3, AXIS - 0.37, tail_y - 0.1, AXIS + 0.37, tail_y + 0.1)
+    if line[0] == "SAE" and line[1] == AXIS:
+        line[3] = sae_y + 0.15
+box(METAL2, min(x for _, x, _ in heads) - 0.1, sae_y - 0.1, max(x for _, x, _ in heads) + 0.1, sae_y + 0.1)
+via23(AXIS, sae_y)
+via34(AXIS, sae_y)
+box(METAL3, AXIS - 0.37, sae_y - 0.1, AXIS + 0.37, sae_y + 0.1)
 
 # The VDD line between the latch nodes on Metal5 runs as far down as they do.
 raised_low = min(line[2] for line in lines if line[0] in ("OUTL", "OUTR"))
