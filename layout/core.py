@@ -518,13 +518,15 @@ SA = [
     # latch and footer
     # The common source is joined below the NMOS row, and SAE reaches the footer's gates there too,
     # so that only the latch nodes and the rails use the channel.
-    (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [outward(stack(["XMNF"] * 2, ["TAIL", "VSS", "TAIL"], 2))])),
+    (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [outward(stack(["XMNF"] * 2, ["VSS", "TAIL", "VSS"], 2))])),
          True, below=["TAIL"]),
      Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD", [wide_dummy("XMP1", 2, "VDD")])), False)),
     # losing side cut, latch node and data-line precharge, then the pass devices
-    (Row(True, centred([finger("XPBLD", flip=True), finger("XMPRL"), finger("XMCL", 2), finger("XMCL", 2, True),
-                        finger("XEQD", flip=True), finger("XMCR", 2), finger("XMCR", 2, True),
-                        finger("XMPRR", flip=True), finger("XPBLBD")]), True),
+    # The latch-node precharge stands beside the equaliser, across the channel from the centre
+    # dummies of the pass row, so that both nodes' stubs face rail stubs.
+    (Row(True, centred([finger("XPBLD", flip=True), finger("XMCL", 2, True), finger("XMCL", 2), finger("XMPRL"),
+                        finger("XEQD", flip=True), finger("XMPRR", flip=True), finger("XMCR", 2, True),
+                        finger("XMCR", 2), finger("XPBLBD")]), True),
      # The centre dummy is split, one for each half, so that the inner fingers keep a dummy beside
      # them when the halves are spread apart.
      Row(True, centred(common_centroid("XMPL", "XMPR", 2, "VDD", [dummy("XMPL", 2, "VDD"), dummy("XMPL", 2, "VDD")])),
