@@ -240,7 +240,8 @@ class Placement:
     def __init__(self, terminals, gates, w, l, pmos, pitch=TERMINAL):
         self.terminals, self.gates, self.w, self.l, self.pmos, self.pitch = terminals, gates, w, l, pmos, pitch
         self.x = None
-        self.far = False   # gate heads beyond the diffusions, away from the channel
+        self.far = False      # gate heads beyond the diffusions, away from the channel
+        self.bridge = False   # terminals both joined beyond the row and stubbed to a track
 
     @property
     def width(self):
@@ -266,10 +267,12 @@ def outward(placement):
 
 
 def wide_dummy(name, fingers, rail):
-    """A dummy with two gates, as wide as a two-finger device."""
+    """A dummy with two gates, as wide as a two-finger device, that joins its row's sources below."""
     _, _, _, size, pmos = DEVICES[name]
     w, l = SIZES[size]
-    return Placement([rail] * 3, [rail] * 2, w / fingers, l, pmos)
+    placement = Placement([rail] * 3, [rail] * 2, w / fingers, l, pmos)
+    placement.bridge = True
+    return placement
 
 
 def stack(names, terminals, fingers=1):
@@ -287,14 +290,16 @@ def stack(names, terminals, fingers=1):
 class Row:
     """Devices along one line, heads towards the channel that the row shares with its partner."""
 
-    def __init__(self, pmos, placements, up, below=()):
+    def __init__(self, pmos, placements, up, below=(), far=()):
         self.pmos, self.placements, self.up = pmos, placements, up
         self.terminals = []   # (net, x, y)
         self.y = None         # edge of the diffusions away from the channel
         self.right_tap = True
         self.below_nets = set(below)   # joined on Metal1 beyond the diffusions, with no track
         self.below = []                # x of those terminals
+        self.far_nets = set(far)       # on Metal2 beyond the diffusions, to a line of their own
         self.far_heads = []            # (net, x, y) of gate heads beyond the diffusions
+        self.far_terms = []            # (net, x, y) of terminals joined beyond the diffusions
 
     def v(self, offset):
         return self.y + offset if self.up else self.y - offset
@@ -352,8 +357,13 @@ def draw_placement(row, p):
         if net in row.below_nets:
             rect(METAL1, x - 0.13, -0.9, x + 0.13, max(tall, 0.36))
             row.below.append(x)
-            continue
+            if not p.bridge:
+                continue
         rect(METAL1, x - 0.13, 0, x + 0.13, max(tall, 0.36))
+        if net in row.far_nets:
+            via12(x, row.v(tall / 2))
+            row.far_terms.append((net, x, row.v(tall / 2)))
+            continue
         if net not in INTERNAL:
             via12(x, row.v(tall / 2))
             row.terminals.append((net, x, row.v(tall / 2)))
@@ -362,7 +372,7 @@ def draw_placement(row, p):
     head = tall + 0.16
     half = max(p.l, 0.3) / 2
     for x, net in zip(gates, p.gates):
-        if p.far:
+        if p.far or net in row.far_nets:
             rect(GATPOLY, x - p.l / 2, -0.39, x + p.l / 2, channel[1] + 0.18)
             rect(GATPOLY, x - half, -0.39, x + half, -0.09)
             rect(CONT, x - 0.08, -0.32, x + 0.08, -0.16)
@@ -516,11 +526,13 @@ SA = [
     (Row(False, centred(common_centroid("XMNBL", "XMNBR", 2, "VSS")), True),
      Row(True, centred(common_centroid("XMPBL", "XMPBR", 2, "VDD")), False)),
     # latch and footer
-    # The common source is joined below the NMOS row, and SAE reaches the footer's gates there too,
-    # so that only the latch nodes and the rails use the channel.
+    # The common source is joined below the NMOS row, and SAE reaches the footer's gates there too.
+    # The PMOS sources are joined above their row in the same way, and reach VDD through the
+    # centre dummy. Each row then has stubs in the channel only of the node whose track is nearer
+    # to it, and those of the other node run outward to a line beyond the row.
     (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [outward(stack(["XMNF"] * 2, ["VSS", "TAIL", "VSS"], 2))])),
-         True, below=["TAIL"]),
-     Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD", [wide_dummy("XMP1", 2, "VDD")])), False)),
+         True, below=["TAIL"], far=["OUTL"]),
+     Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD", [wide_dummy("XMP1", 2, "VDD")])), False, below=["VDD"], far=["OUTR"])),
     # losing side cut, latch node and data-line precharge, then the pass devices
     # The latch-node precharge stands beside the equaliser, across the channel from the centre
     # dummies of the pass row, so that both nodes' stubs face rail stubs.
@@ -533,10 +545,12 @@ SA = [
          False)),
 ]
 
-# Latch channel: each node's track nearest the row that holds its short stubs, both rails between
-# the two nodes.
+# Latch channel: OUTR's track nearest the NMOS row and OUTL's nearest the PMOS row, both rails
+# between them. The other node of each row leaves on the far side (far= below). This way round
+# the two nodes came out within 0.1 % of each other in the extraction; the other way, OUTL was
+# 2.8 % heavier.
 LATCH = 4
-SA_LEVELS = {LATCH: [["OUTL"], ["VSS"], ["VDD"], ["OUTR"]]}
+SA_LEVELS = {LATCH: [["OUTR"], ["VSS"], ["VDD"], ["OUTL"]]}
 
 COLUMNS = [
     (Row(False, column_row(gate_a("XTN")), True),
@@ -580,17 +594,18 @@ def collect(row):
     """Nets with the x of each terminal, before the row is drawn; taps at both ends."""
     found = []
     for p in row.placements:
-        found += [(net, p.x + 2 * k * p.pitch) for k, net in enumerate(p.terminals)]
+        found += [(net, p.x + 2 * k * p.pitch) for k, net in enumerate(p.terminals)
+                  if net not in row.below_nets or p.bridge]
         if not p.far:
-            found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates)]
+            found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates) if net not in row.far_nets]
     rail = "VDD" if row.pmos else "VSS"
     left, right = row.left - 0.7, row.right + 0.7
     if any(on_bitline(net) for net, _ in found):
         # clear of the outer bitlines and their shields
         left, right = min(left, -1.0), max(right, 4 * COLUMN + 1.0)
     row.taps = [round(left, 3)] + ([round(right, 3)] if row.right_tap else [])
-    found += [(rail, x) for x in row.taps]
-    return [(net, x) for net, x in found if not on_bitline(net) and net not in INTERNAL and net not in row.below_nets]
+    found = [(net, x) for net, x in found if net not in row.far_nets] + [(rail, x) for x in row.taps]
+    return [(net, x) for net, x in found if not on_bitline(net) and net not in INTERNAL]
 
 
 # Sandwiched pairs from the A row up. The cut devices' PL and PR sit below DL and DLB, so that no
@@ -900,15 +915,19 @@ def top_of_columns():
 
 def stack_up(group, y):
     previous = None
+    previous_far = False
     for c in group:
         if previous is not None:
-            y += 1.1 if previous != c.a.pmos else 0.6
-            y += 0.4 if c.a.below_nets else 0.0
+            gap = 1.1 if previous != c.a.pmos else 0.6
+            if c.a.below_nets or c.a.far_nets or previous_far:
+                gap = 1.7   # room for the lines beyond the rows
+            y += gap
         c.a.y = y
         base = y + c.a.reach + 0.45
         c.tracks = [round(base + i * TRACK, 3) for i in range(len(c.levels))]
         c.b.y = y = round(c.tracks[-1] + 0.45 + c.b.reach, 3)
         previous = c.b.pmos
+        previous_far = bool(c.b.far_nets)
 
 
 def zone_clashes():
@@ -1059,7 +1078,7 @@ for net, xs in spines.items():
         lines.append([net, x, min(ys) - 0.15, max(ys) + 0.15])
 
 # SAE up to the footer's gate heads below the latch's NMOS row
-heads = channels[LATCH].a.far_heads
+heads = [head for head in channels[LATCH].a.far_heads if head[0] == "SAE"]
 sae_y = heads[0][2]
 for line in lines:
     if line[0] == "SAE" and line[1] == AXIS:
@@ -1068,6 +1087,23 @@ box(METAL2, min(x for _, x, _ in heads) - 0.1, sae_y - 0.1, max(x for _, x, _ in
 via23(AXIS, sae_y)
 via34(AXIS, sae_y)
 box(METAL3, AXIS - 0.37, sae_y - 0.1, AXIS + 0.37, sae_y + 0.1)
+
+# Each latch row's stubs of the node whose track lies across the channel run outward instead, to
+# a line beyond the row and up or down that node's riser.
+for row in (channels[LATCH].a, channels[LATCH].b):
+    for net in row.far_nets:
+        points = [point for point in row.far_terms + row.far_heads if point[0] == net]
+        riser = spines[net][0]
+        line_y = row.v(-1.3)
+        for _, x, y in points:
+            box(METAL2, x - 0.1, min(y, line_y) - 0.15, x + 0.1, max(y, line_y) + 0.15)
+            via23(x, line_y)
+        xs = [x for _, x, _ in points] + [riser]
+        box(METAL3, min(xs) - 0.15, line_y - 0.1, max(xs) + 0.15, line_y + 0.1)
+        via35(riser, line_y)
+        for line in lines:
+            if line[0] == net and line[1] == riser:
+                line[2], line[3] = min(line[2], line_y - 0.15), max(line[3], line_y + 0.15)
 
 # The VDD line between the latch nodes on Metal5 runs as far down as they do.
 raised_low = min(line[2] for line in lines if line[0] in ("OUTL", "OUTR"))
