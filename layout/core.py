@@ -488,11 +488,13 @@ def common_centroid(a, b, fingers, rail, centre=None):
 
 SA = [
     # ladder tap selectors, with the PMOS of the reset and set inverters between the PMOS selectors
+    # The selector outputs run down to the tap lines under the block rather than into the channel.
     # Three fingers each put VDD at the inner ends, so that RST and SET, and RSTN and SETN, keep
     # one track each.
     (Row(False, centred([stack(["XNL1", "XNL0"], ["VSS", "GLS", "VSS"]), finger("XSLS"),
                          stack(["XSLF", "XSLC"], ["VF", "VGL", "VC"]), stack(["XSRC", "XSRF"], ["VC", "VGR", "VF"]),
-                         finger("XSRS", flip=True), stack(["XNR0", "XNR1"], ["VSS", "GRS", "VSS"])]), True),
+                         finger("XSRS", flip=True), stack(["XNR0", "XNR1"], ["VSS", "GRS", "VSS"])]), True,
+         far=["VGL", "VGR"]),
      Row(True, centred([stack(["XPL1", "XPL0"], ["VDD", "GLI", "GLS"]),
                         stack(["XMPRI"] * 3, ["RST", "VDD", "RST", "VDD"], 3),
                         stack(["XMPSI"] * 3, ["VDD", "SET", "VDD", "SET"], 3),
@@ -540,9 +542,10 @@ SA = [
                         finger("XEQD", flip=True), finger("XMPRR", flip=True), finger("XMCR", 2, True),
                         finger("XMCR", 2), finger("XPBLBD")]), True),
      # The centre dummy is split, one for each half, so that the inner fingers keep a dummy beside
-     # them when the halves are spread apart.
+     # them when the halves are spread apart. The gates take the ladder taps above the row, clear of
+     # every stub in the channel.
      Row(True, centred(common_centroid("XMPL", "XMPR", 2, "VDD", [dummy("XMPL", 2, "VDD"), dummy("XMPL", 2, "VDD")])),
-         False)),
+         False, far=["VGL", "VGR"])),
 ]
 
 # Latch channel: OUTR's track nearest the NMOS row and OUTL's nearest the PMOS row, both rails
@@ -550,6 +553,9 @@ SA = [
 # the two nodes came out within 0.1 % of each other in the extraction; the other way, OUTL was
 # 2.8 % heavier.
 LATCH = 4
+
+# lines beyond the rows, from the edge of the diffusions (um)
+FAR_LINES = {"OUTL": 1.3, "OUTR": 1.3, "VGL": 1.0, "VGR": 2.0}
 SA_LEVELS = {LATCH: [["OUTR"], ["VSS"], ["VDD"], ["OUTL"]]}
 
 COLUMNS = [
@@ -763,7 +769,7 @@ MAIN = channels[:FIRST_DECODE]
 # spines: net -> [x], fixed where the floorplan asks for it
 # PRE_N runs up beside the column block, outside the bitlines and away from the select spines.
 FIXED = {"DL": [AXIS - 1.3], "DLB": [AXIS + 1.3], "PRE_N": [AXIS + 6.3],
-         "OUTL": [AXIS - 4 * SPINE], "OUTR": [AXIS + 4 * SPINE], "VGL": [AXIS - 12 * SPINE], "VGR": [AXIS + 12 * SPINE]}
+         "OUTL": [AXIS - 4 * SPINE], "OUTR": [AXIS + 4 * SPINE], "VGL": [AXIS - 11 * SPINE], "VGR": [AXIS + 11 * SPINE]}
 
 # The latch nodes and the taps rise on Metal5, above their own Metal4 column, and VDD on Metal4
 # and Metal5 runs between the latch nodes.
@@ -822,7 +828,9 @@ for net, x, served in RAIL_SPINES:
     assert claim(net, x, min(served), max(served)), net
 for net, xs in FIXED.items():
     for x in xs:
-        assert claim(net, x, min(spread[net]), max(spread[net])), net
+        # a net with a line beyond a row keeps its column up to that row's channel
+        reach = spread.get(net, []) + [c.index for c in channels if net in c.a.far_nets | c.b.far_nets]
+        assert claim(net, x, min(reach), max(reach)), net
 assert claim("SAE", AXIS, min(spread["SAE"]), LATCH)
 
 # VF and VC reach the selectors from the ladder on spines of their own
@@ -913,21 +921,28 @@ def top_of_columns():
     return channels[FIRST_DECODE - 1].b.y
 
 
+def beyond(row):
+    """How far the lines beyond a row reach from its diffusions."""
+    return max([FAR_LINES[net] + 0.1 for net in row.far_nets] + [0.9 for _ in row.below_nets] + [0.0])
+
+
 def stack_up(group, y):
     previous = None
-    previous_far = False
+    previous_far = 0.0
     for c in group:
         if previous is not None:
             gap = 1.1 if previous != c.a.pmos else 0.6
-            if c.a.below_nets or c.a.far_nets or previous_far:
-                gap = 1.7   # room for the lines beyond the rows
+            room = max(beyond(c.a), previous_far)
+            if room:
+                # The column block's bitline pads and shields reach below its first row.
+                gap = max(gap, room + (0.55 if c.index >= len(SA) else 0.3))
             y += gap
         c.a.y = y
         base = y + c.a.reach + 0.45
         c.tracks = [round(base + i * TRACK, 3) for i in range(len(c.levels))]
         c.b.y = y = round(c.tracks[-1] + 0.45 + c.b.reach, 3)
         previous = c.b.pmos
-        previous_far = bool(c.b.far_nets)
+        previous_far = beyond(c.b)
 
 
 def zone_clashes():
@@ -1066,6 +1081,9 @@ for net, xs in spines.items():
             served = [index for rail, spine, indices in RAIL_SPINES if rail == net and spine == x
                       for index in indices]
         ys = [ty for c in channels if c.index in served for ty in track_y.get((c.index, net), [])]
+        if not ys and net in RAISED:
+            lines.append([net, x, 1e9, -1e9])   # its ends come from the lines beyond the rows
+            continue
         if not ys:
             raise SystemExit(f"spine of {net} at {x} meets no track")
         for ty in ys:
@@ -1090,11 +1108,11 @@ box(METAL3, AXIS - 0.37, sae_y - 0.1, AXIS + 0.37, sae_y + 0.1)
 
 # Each latch row's stubs of the node whose track lies across the channel run outward instead, to
 # a line beyond the row and up or down that node's riser.
-for row in (channels[LATCH].a, channels[LATCH].b):
-    for net in row.far_nets:
+for row in [row for c in channels[1:len(SA)] for row in (c.a, c.b)] + [channels[0].b]:
+    for net in sorted(row.far_nets):
         points = [point for point in row.far_terms + row.far_heads if point[0] == net]
         riser = spines[net][0]
-        line_y = row.v(-1.3)
+        line_y = row.v(-FAR_LINES[net])
         for _, x, y in points:
             box(METAL2, x - 0.1, min(y, line_y) - 0.15, x + 0.1, max(y, line_y) + 0.15)
             via23(x, line_y)
@@ -1104,6 +1122,17 @@ for row in (channels[LATCH].a, channels[LATCH].b):
         for line in lines:
             if line[0] == net and line[1] == riser:
                 line[2], line[3] = min(line[2], line_y - 0.15), max(line[3], line_y + 0.15)
+
+# VDD between the tap lines beyond the pass row, from the VDD spine at the axis
+PASS = LATCH + 1
+pass_row = channels[PASS].b
+shield_y = pass_row.v(-(FAR_LINES["VGL"] + FAR_LINES["VGR"]) / 2)
+tap_xs = [x for net, x, _ in pass_row.far_heads]
+box(METAL3, min(tap_xs) - 0.1, shield_y - 0.1, max(tap_xs) + 0.1, shield_y + 0.1)
+via34(AXIS, shield_y)
+for line in lines:
+    if line[0] == "VDD" and line[1] == AXIS:
+        line[3] = max(line[3], shield_y + 0.15)
 
 # The VDD line between the latch nodes on Metal5 runs as far down as they do.
 raised_low = min(line[2] for line in lines if line[0] in ("OUTL", "OUTR"))
@@ -1256,7 +1285,7 @@ for net in ("VF", "VC", "VGL", "VGR"):
 # ------------------------------------------------------------------------------
 CAP_COLUMNS = [LADDER_LEFT + 4.5, LADDER_LEFT + 14.0]
 CAPS = [("XCF", "VF", 6.0, 0, 1.0), ("XCC", "VC", 6.0, 0, 2.0),
-        ("XCGL", "VGL", 4.0, 1, 1.0), ("XCGR", "VGR", 4.0, 1, 2.0)]
+        ("XCGL", "VGL", 4.0, 1, 1.0), ("XCGR", "VGR", 4.0, 1, -2.0)]
 
 
 def mim(y, size, net, pad_x, centre):
@@ -1295,6 +1324,13 @@ for column, centre in enumerate(CAP_COLUMNS):
     box(METAL4, centre - 0.1, UNDER["VSS"] - 0.15, centre + 0.1, cap_top + 0.15)
     via34(centre, UNDER["VSS"])
     under_ends["VSS"].append(centre)
+
+# selector outputs straight down to their tap lines, VC's line running on between the two
+for net, x, y in channels[0].a.far_terms:
+    box(METAL2, x - 0.1, UNDER[net] - 0.15, x + 0.1, y + 0.15)
+    via23(x, UNDER[net])
+    under_ends[net].append(x)
+under_ends["VC"].append(max(under_ends["VGL"]))
 
 for net, xs in under_ends.items():
     box(METAL3, min(xs) - 0.15, UNDER[net] - 0.1, max(xs) + 0.15, UNDER[net] + 0.1)
