@@ -796,7 +796,11 @@ RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
 LATCH_CHANNELS = [index for index, c in enumerate(channels[:len(SA)]) if "OUTL" in c.nets]
 TAP_CHANNELS = list(range(len(SA)))
 SHIELDS = [(AXIS, LATCH_CHANNELS[-1:])]
+# VDD beside the data-line spines from the pass channel up to the column block, where no other
+# spine stands between DLB and PRE_N on Metal4
+DATA_SHIELDS = [round(AXIS - 7 * SPINE, 3), round(AXIS + 7 * SPINE, 3)]
 RAIL_SPINES += [("VDD", round(x, 3), served) for x, served in SHIELDS]
+RAIL_SPINES += [("VDD", x, LATCH_CHANNELS[-1:]) for x in DATA_SHIELDS]
 assert ZONE[0] <= RAIL_SPINES[3][1] - SPINE, "select spines run into the rails of the sense amplifier"
 
 
@@ -1133,6 +1137,10 @@ via34(AXIS, shield_y)
 for line in lines:
     if line[0] == "VDD" and line[1] == AXIS:
         line[3] = max(line[3], shield_y + 0.15)
+
+for line in lines:
+    if line[0] == "VDD" and line[1] in DATA_SHIELDS:
+        line[3] = channels[PASS + 1].a.y - 0.3
 
 # The VDD line between the latch nodes on Metal5 runs as far down as they do.
 raised_low = min(line[2] for line in lines if line[0] in ("OUTL", "OUTR"))
