@@ -1025,10 +1025,12 @@ for c in channels:
                 sandwich[level[0]] = nxt[0]
                 sandwich[nxt[0]] = level[0]
     # A shielded pair with as many stubs of each net from either row takes its own nearer track,
-    # since the two rows then give each net the same lengths.
+    # since the two rows then give each net the same lengths. RSTN and SETN do so too: running
+    # every stub of the set and reset gates to the farther track cost more than it matched.
     stubs = lambda row, net: sum(n == net for n, _, _ in row.terminals)
     balanced = {net for net in sandwich if net in shielded
                 and stubs(c.a, net) == stubs(c.b, net) == stubs(c.a, sandwich[net]) == stubs(c.b, sandwich[net])}
+    balanced |= {net for net in sandwich if net in ("RSTN", "SETN")}
     for row in (c.a, c.b):
         for net, x, ty in row.terminals:
             if on_bitline(net) or net in INTERNAL:
