@@ -1290,6 +1290,17 @@ spine_down("VDD", RAIL_SPINES[3][1], UNDER["VDD"])
 for net in ("VF", "VC", "VGL", "VGR"):
     spine_down(net, min(spines[net], key=lambda s: abs(s - sa_left)), UNDER[net])
 
+# VDD on Metal4 under each tap's riser, between its vias, tied to every VDD track it crosses
+vdd_tracks = sorted({ty for c in channels[:len(SA)] for ty in track_y.get((c.index, "VDD"), [])})
+for net in ("VGL", "VGR"):
+    riser = spines[net][0]
+    low = UNDER[net] + 0.37 + 0.25
+    high = channels[PASS].b.v(-FAR_LINES[net]) - 0.37 - 0.25
+    box(METAL4, riser - 0.1, low, riser + 0.1, high)
+    for ty in vdd_tracks:
+        if low + 0.15 < ty < high - 0.15:
+            via34(riser, ty)
+
 # ------------------------------------------------------------------------------
 # MIM capacitors over the ladder: Metal5 bottom plate at VSS, TopMetal1 top plate
 # ------------------------------------------------------------------------------
