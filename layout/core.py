@@ -1290,12 +1290,13 @@ spine_down("VDD", RAIL_SPINES[3][1], UNDER["VDD"])
 for net in ("VF", "VC", "VGL", "VGR"):
     spine_down(net, min(spines[net], key=lambda s: abs(s - sa_left)), UNDER[net])
 
-# VDD on Metal4 under each tap's riser, between its vias, tied to every VDD track it crosses
+# VDD on Metal4 under each tap's riser, tied to every VDD track it crosses. It stops below the
+# PRE_N track of the pass channel, because beside the PRE_N spine it lifted PRE_N over 20 fF.
 vdd_tracks = sorted({ty for c in channels[:len(SA)] for ty in track_y.get((c.index, "VDD"), [])})
 for net in ("VGL", "VGR"):
     riser = spines[net][0]
     low = UNDER[net] + 0.37 + 0.25
-    high = channels[PASS].b.v(-FAR_LINES[net]) - 0.37 - 0.25
+    high = track_y[(PASS, "PRE_N")][0] - 0.4
     box(METAL4, riser - 0.1, low, riser + 0.1, high)
     for ty in vdd_tracks:
         if low + 0.15 < ty < high - 0.15:
