@@ -36,16 +36,23 @@ PRE_N_FF        = 20.0
 BITLINE_FF      = 6.0
 BITLINE_TO_SWITCHING_FF = 0.5
 DATA_LINE_DIFFERENCE_FF = 0.04
+TAP_SWITCHING_FF = 1.0
+TAP_PAIR_FF     = 1.0
 AREA_UM2        = 3000.0
 
 LATCH_NODES = ["xsa_outl", "xsa_outr"]
 SELECTS = [f"xmux_sel{column}" for column in range(4)] + [f"xmux_sel_n{column}" for column in range(4)]
 BITLINES = [f"BL{column}" for column in range(4)] + [f"BLB{column}" for column in range(4)]
+TAPS = ("vgl", "vgr")
 
 # Nets that hold still while a read develops: rails, bitlines and data lines, the ladder and its
 # codes. Every other net counts as switching.
 QUIET = {"VDD", "VSS", "DL", "DLB", "vgl", "vgr", "SELL0", "SELL1", "SELR0", "SELR1"} | set(BITLINES)
 QUIET_PREFIXES = ("xlad_", "net_")
+
+# The pass-gate taps are high-impedance, so every net but the rails, the two ladder taps and the
+# other pass-gate tap counts against them, the selector codes and ladder nodes included.
+TAP_QUIET = {"VDD", "VSS", "xlad_vf", "xlad_vc"}
 
 
 class NetlistError(ValueError):
@@ -170,6 +177,17 @@ def worst_data_line_difference(table):
     return worst
 
 
+def tap_coupling(table, tap):
+    """(fF, net, fF): the tap's coupling to all switching nets, and its largest such neighbour."""
+    total(table, tap)
+    other = TAPS[1 - TAPS.index(tap)]
+    nets = {net: femto for net, femto in table[tap].items() if net not in TAP_QUIET | {tap, other}}
+    if not nets:
+        return 0.0, None, 0.0
+    worst = max(sorted(nets), key=lambda net: nets[net])
+    return sum(nets.values()), worst, nets[worst]
+
+
 def area(path):
     """Bounding box of the GDS's top cell in um2."""
     import gdstk
@@ -195,13 +213,18 @@ def figures(table, area_um2=None):
     rows.append((f"bitline to switching ({bitline}/{net}), fF", femto, BITLINE_TO_SWITCHING_FF))
     difference, net = worst_data_line_difference(table)
     rows.append((f"DL less DLB to one switching net ({net}), fF", abs(difference), DATA_LINE_DIFFERENCE_FF))
+    for tap in TAPS:
+        femto, net, largest = tap_coupling(table, tap)
+        rows.append((f"{tap} to switching nets (most {net} {largest:.2f}), fF", femto, TAP_SWITCHING_FF))
+    total(table, TAPS[1])
+    rows.append(("vgl to vgr, fF", table["vgl"].get("vgr", 0.0), TAP_PAIR_FF))
     if area_um2 is not None:
         rows.append(("area, um2", area_um2, AREA_UM2))
     return rows
 
 
 def targets(rows):
-    return "\n".join(f"{name:44s} {value:9.3f}  max {limit:g}  {'met' if value <= limit else 'missed'}"
+    return "\n".join(f"{name:50s} {value:9.3f}  max {limit:g}  {'met' if value <= limit else 'missed'}"
                      for name, value, limit in rows)
 
 

@@ -120,7 +120,7 @@ def figure(rows, start):
 
 def test_wiring_figures_of_the_case():
     rows = pairs.figures(case_table())
-    assert figure(rows, "wiring in all") == pytest.approx(107.82)
+    assert figure(rows, "wiring in all") == pytest.approx(134.67)
     assert figure(rows, "xsa_outl,") == pytest.approx(7.0)
     assert figure(rows, "xsa_outr,") == pytest.approx(6.0)
     assert figure(rows, "xmux_sel1,") == pytest.approx(12.0)
@@ -130,6 +130,36 @@ def test_wiring_figures_of_the_case():
     assert figure(rows, "bitline to switching (BL1/xmux_sel1)") == pytest.approx(0.7)
     assert figure(rows, "DL less DLB to one switching net (xmux_sel3)") == pytest.approx(0.05)
     assert [limit for name, _, limit in rows if name.startswith("xmux_sel1,")] == [10.0]
+
+
+def test_tap_figures_of_the_case():
+    rows = pairs.figures(case_table())
+    assert figure(rows, "vgl to switching nets (most DL 0.50)") == pytest.approx(1.15)
+    assert figure(rows, "vgr to switching nets (most SAE 0.70)") == pytest.approx(1.2)
+    assert figure(rows, "vgl to vgr") == pytest.approx(0.6)
+    assert [limit for name, _, limit in rows if name.startswith("vgl to")] == [1.0, 1.0]
+
+
+def tap_case(name):
+    return pairs.coupling((ROOT / "tests" / "cases" / name).read_text().splitlines())
+
+
+def test_tap_coupling_picks_the_largest_neighbour_in_both_orders():
+    caps = tap_case("pairs_taps_swapped.spice")
+    assert pairs.tap_coupling(caps, "vgl") == (pytest.approx(0.9), "SAE", pytest.approx(0.6))
+    assert pairs.tap_coupling(caps, "vgr") == (pytest.approx(0.7), "xsa_set", pytest.approx(0.4))
+
+
+def test_tap_figures_fail_on_a_missing_tap():
+    caps = tap_case("pairs_taps_missing.spice")
+    with pytest.raises(pairs.NetlistError, match="vgr"):
+        pairs.tap_coupling(caps, "vgr")
+    assert pairs.tap_coupling(caps, "vgl") == (pytest.approx(0.6), "SAE", pytest.approx(0.6))
+
+
+def test_garbled_tap_capacitor_fails():
+    with pytest.raises(pairs.NetlistError, match="line 5"):
+        tap_case("pairs_taps_garbled.spice")
 
 
 def test_targets_mark_the_misses():

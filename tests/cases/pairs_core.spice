@@ -1,6 +1,8 @@
 * pairs_core.spice  Wiring figures of a core cut down to the nets they read
-* Known answers: wiring 107.82 fF, xsa_outl 7 fF, xsa_outr 6 fF, xmux_sel1 12 fF, PRE_N 10.3 fF,
-* BL1 4.7 fF, worst bitline coupling BL1 to xmux_sel1 0.7 fF, DL less DLB to xmux_sel3 +0.05 fF.
+* Known answers: wiring 134.67 fF, xsa_outl 7 fF, xsa_outr 6 fF, xmux_sel1 12 fF, PRE_N 10.3 fF,
+* BL1 4.7 fF, worst bitline coupling BL1 to xmux_sel1 0.7 fF, DL less DLB to xmux_sel3 +0.05 fF,
+* vgl to switching nets 1.15 fF (most DL 0.5 fF), vgr to switching nets 1.2 fF (most SAE 0.7 fF),
+* vgl to vgr 0.6 fF.
 .subckt core BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 DL DLB PRE_N VDD VSS
 Cw0  xsa_outl VSS 5f
 Cw1  xsa_outr VSS 4e-15
@@ -36,4 +38,14 @@ Cw30 DLB vgl 0.1f
 Cw31 BL0 VDD 0.9f
 Cw32 xsa_nl VSS 3f
 Cw33 xsa_nr VSS 3f
+Cw34 vgl VSS 10f
+Cw35 vgr VSS 10f
+Cw36 vgl vgr 0.6f
+Cw37 vgl xsa_rst 0.3f
+Cw38 vgl SAE 0.25f
+Cw39 vgl xlad_vf 2f
+Cw40 vgr xsa_set 0.5f
+Cw41 vgr SAE 0.7f
+Cw42 vgr xlad_vc 1.5f
+Cw43 vgl VDD 1f
 .ends core
