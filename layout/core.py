@@ -549,9 +549,10 @@ SA = [
 ]
 
 # Latch channel: OUTR's track nearest the NMOS row and OUTL's nearest the PMOS row, both rails
-# between them. The other node of each row leaves on the far side (far= below). This way round
-# the two nodes came out within 0.1 % of each other in the extraction; the other way, OUTL was
-# 2.8 % heavier.
+# between them. Each row takes its other node out beyond the row, to a line on that node's
+# riser, so that no stub of one node runs across the channel beside the other's. The nodes are
+# this way round because the NMOS row's far side, which also holds the common source and SAE,
+# loads its far node more: with OUTR there, OUTR came out the heavier in the extraction.
 LATCH = 4
 
 # lines beyond the rows, from the edge of the diffusions (um)
@@ -617,7 +618,8 @@ def collect(row):
 # Sandwiched pairs from the A row up. The cut devices' PL and PR sit below DL and DLB, so that no
 # PL stub from the cut row runs up beside a DLB stub from the pass row, which the common centroid
 # puts nearer the axis than DL.
-SHIELDED = {"OUTL", "VGL", "RSTN"}
+# pairs with a rail between their tracks
+SHIELDED = {"OUTL", "RSTN"}
 shielded = SHIELDED | {MIRROR[net] for net in SHIELDED}
 SANDWICH_ORDER = ["QB", "RSTN", "NL", "OUTL", "PL", "DL", "VGL"]
 
@@ -706,7 +708,7 @@ class Channel:
         plan = [[(rail_a, None)]]
         for side, rail in (("A", rail_a), ("M", rail_a), ("B", rail_b)):
             for left, right in sorted(sandwiches[side], key=lambda pair: (SANDWICH_ORDER + [pair[0]]).index(pair[0])):
-                # a rail on both sides, so that each net of the pair has the other and a rail beside it
+                # a rail on both sides of the pair, and one between the nets of a shielded pair
                 if plan[-1] != [(rail, None)]:
                     plan.append([(rail, None)])
                 if left in SHIELDED:
@@ -792,9 +794,8 @@ RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
                ("VSS", round(decode_left - 0.6, 3), DECODE_CHANNELS),
                ("VDD", round(decode_left - 1.08, 3), DECODE_CHANNELS)]
 
-# VDD spines beside the latch-node and tap spines, over the channels that those spines serve
+# VDD at the axis over the pass channel, under the Metal5 VDD line between the latch nodes
 LATCH_CHANNELS = [index for index, c in enumerate(channels[:len(SA)]) if "OUTL" in c.nets]
-TAP_CHANNELS = list(range(len(SA)))
 SHIELDS = [(AXIS, LATCH_CHANNELS[-1:])]
 # VDD beside the data-line spines from the pass channel up to the column block, where no other
 # spine stands between DLB and PRE_N on Metal4
@@ -1016,7 +1017,7 @@ for c in channels:
             tall = max(max(p.w, 0.3) for p in row.placements)
             box(PSD, row.left - 0.18, row.v(-0.3), row.right + 0.18, row.v(tall + 0.3))
 
-    # sandwiched pairs: the stubs of both rise to the farther of the two tracks
+    # sandwiched pairs, a rail between those shielded: the stubs of both rise to the farther track
     sandwich = {}
     landings = {}
     for i, level in enumerate(c.levels[:-1]):

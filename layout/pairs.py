@@ -15,13 +15,14 @@ import sys
 from pathlib import Path
 
 # The extraction keeps port names and prefixes internal nets with their instance.
-PAIRS = ([("DL", "DLB"), ("xsa_outl", "xsa_outr"), ("xsa_nl", "xsa_nr")]
+PAIRS = ([("DL", "DLB"), ("xsa_outl", "xsa_outr"), ("xsa_nl", "xsa_nr"), ("xsa_rstn", "xsa_setn"),
+          ("xsa_qb", "xsa_q")]
          + [(f"BL{column}", f"BLB{column}") for column in range(4)])
 SHOWN_FF = 0.05
 
 # nets drawn as mirror images, so that left's coupling to one is compared with right's to the other
-MIRRORED = PAIRS + [("vgl", "vgr"), ("xsa_pl", "xsa_pr"), ("xsa_rst", "xsa_set"), ("xsa_rstn", "xsa_setn"),
-                    ("xsa_rstm", "xsa_setm"), ("xsa_rstk", "xsa_setk"), ("xsa_qb", "xsa_q"), ("xsa_qbm", "xsa_qm"), ("xlad_gls", "xlad_grs"),
+MIRRORED = PAIRS + [("vgl", "vgr"), ("xsa_pl", "xsa_pr"), ("xsa_rst", "xsa_set"),
+                    ("xsa_rstm", "xsa_setm"), ("xsa_rstk", "xsa_setk"), ("xsa_qbm", "xsa_qm"), ("xlad_gls", "xlad_grs"),
                     ("xlad_gli", "xlad_gri"), ("SELL0", "SELR0"), ("SELL1", "SELR1")]
 MIRROR = {left: right for left, right in MIRRORED}
 MIRROR.update({right: left for left, right in MIRRORED})

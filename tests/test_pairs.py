@@ -120,7 +120,7 @@ def figure(rows, start):
 
 def test_wiring_figures_of_the_case():
     rows = pairs.figures(case_table())
-    assert figure(rows, "wiring in all") == pytest.approx(134.67)
+    assert figure(rows, "wiring in all") == pytest.approx(140.67)
     assert figure(rows, "xsa_outl,") == pytest.approx(7.0)
     assert figure(rows, "xsa_outr,") == pytest.approx(6.0)
     assert figure(rows, "xmux_sel1,") == pytest.approx(12.0)

@@ -1,5 +1,5 @@
 * pairs_core.spice  Wiring figures of a core cut down to the nets they read
-* Known answers: wiring 134.67 fF, xsa_outl 7 fF, xsa_outr 6 fF, xmux_sel1 12 fF, PRE_N 10.3 fF,
+* Known answers: wiring 140.67 fF, xsa_outl 7 fF, xsa_outr 6 fF, xmux_sel1 12 fF, PRE_N 10.3 fF,
 * BL1 4.7 fF, worst bitline coupling BL1 to xmux_sel1 0.7 fF, DL less DLB to xmux_sel3 +0.05 fF,
 * vgl to switching nets 1.15 fF (most DL 0.5 fF), vgr to switching nets 1.2 fF (most SAE 0.7 fF),
 * vgl to vgr 0.6 fF.
@@ -48,4 +48,8 @@ Cw40 vgr xsa_set 0.5f
 Cw41 vgr SAE 0.7f
 Cw42 vgr xlad_vc 1.5f
 Cw43 vgl VDD 1f
+Cw44 xsa_rstn VSS 2f
+Cw45 xsa_setn VSS 2f
+Cw46 xsa_qb VSS 1f
+Cw47 xsa_q VSS 1f
 .ends core
