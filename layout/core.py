@@ -355,7 +355,7 @@ def draw_placement(row, p):
             bottom = (tall - span) / 2 + index * 0.34
             rect(CONT, x - 0.08, bottom, x + 0.08, bottom + 0.16)
         if net in row.below_nets:
-            rect(METAL1, x - 0.13, -0.9, x + 0.13, max(tall, 0.36))
+            rect(METAL1, x - 0.13, -BELOW, x + 0.13, max(tall, 0.36))
             row.below.append(x)
             if not p.bridge:
                 continue
@@ -555,8 +555,10 @@ SA = [
 # loads its far node more: with OUTR there, OUTR came out the heavier in the extraction.
 LATCH = 4
 
-# lines beyond the rows, from the edge of the diffusions (um)
-FAR_LINES = {"OUTL": 1.3, "OUTR": 1.3, "VGL": 1.0, "VGR": 2.0}
+# Metal3 lines beyond the rows, from the edge of the diffusions (um). They may run over the
+# Metal1 lines below a row, which stop 0.18 um short of the gate heads beyond it.
+FAR_LINES = {"OUTL": 0.73, "OUTR": 0.73, "VGL": 0.75, "VGR": 1.59}
+BELOW = 0.83
 SA_LEVELS = {LATCH: [["OUTR"], ["VSS"], ["VDD"], ["OUTL"]]}
 
 COLUMNS = [
@@ -928,7 +930,7 @@ def top_of_columns():
 
 def beyond(row):
     """How far the lines beyond a row reach from its diffusions."""
-    return max([FAR_LINES[net] + 0.1 for net in row.far_nets] + [0.9 for _ in row.below_nets] + [0.0])
+    return max([FAR_LINES[net] + 0.1 for net in row.far_nets] + [BELOW for _ in row.below_nets] + [0.0])
 
 
 def stack_up(group, y):
@@ -940,7 +942,7 @@ def stack_up(group, y):
             room = max(beyond(c.a), previous_far)
             if room:
                 # The column block's bitline pads and shields reach below its first row.
-                gap = max(gap, room + (0.55 if c.index >= len(SA) else 0.3))
+                gap = max(gap, room + (0.45 if c.index >= len(SA) else 0.3))
             y += gap
         c.a.y = y
         base = y + c.a.reach + 0.45
@@ -1011,7 +1013,7 @@ for c in channels:
         for x in row.taps:
             draw_tap(row, x)
         if row.below:
-            box(METAL1, min(row.below) - 0.13, row.v(-0.9), max(row.below) + 0.13, row.v(-0.64))
+            box(METAL1, min(row.below) - 0.13, row.v(-BELOW), max(row.below) + 0.13, row.v(-BELOW + 0.26))
         # one implant over the row, because the gaps between diffusions are below the pSD space
         if row.pmos:
             tall = max(max(p.w, 0.3) for p in row.placements)
@@ -1168,6 +1170,13 @@ for c in channels:
         else:
             box(NWELL, left, row.v(-0.31), right, row.v(max(row.reach - 0.08, 0.65)))
 
+# PMOS rows back to back closer than the well space share one well across the gap
+well_span = lambda row: (row.taps[0] - 0.5, max(row.taps[-1] + 0.5, row.right + 0.31))
+for lower, upper in zip(channels, channels[1:]):
+    if lower.b.pmos and upper.a.pmos and upper.a.y - lower.b.y < 0.62 + 2 * 0.31:
+        (left_a, right_a), (left_b, right_b) = well_span(lower.b), well_span(upper.a)
+        box(NWELL, max(left_a, left_b), lower.b.y, min(right_a, right_b), upper.a.y)
+
 # ------------------------------------------------------------------------------
 # Bitlines on Metal4, straight up to the array edge
 # ------------------------------------------------------------------------------
@@ -1241,7 +1250,7 @@ for (net, hy), xs in joins.items():
         box(METAL1, min(xs) - 0.23, hy - 0.15, max(xs) + 0.23, hy + 0.15)
 
 # ladder ends and taps to Metal3 lines under the block, each to its spine
-UNDER = {"VSS": -0.5, "VF": -0.94, "VGL": -1.38, "VC": -1.82, "VGR": -2.26, "VDD": -2.7}
+UNDER = {"VSS": -0.5, "VF": -0.91, "VGL": -1.32, "VC": -1.73, "VGR": -2.14, "VDD": -2.55}
 under_ends = {net: [] for net in UNDER}
 for net in ("VSS", "VF", "VC", "VDD"):
     x = max(hx for n, hx, hy in heads if n == net and hy < LADDER_Y)
