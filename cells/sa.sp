@@ -26,8 +26,8 @@ XMCR PR SET DLB VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * the first drawing, where the first drawn latch (NMOS 1.2u, PMOS 0.6u) took 1.3 ns from SAE to NR
 * at ss_cold for an input 2 mV past its trip point, against 0.8 ns at these sizes. The compact core
 * gave 28 fF, 12.2 fF of it between the two nodes (make pairs on commit 7b7ecab, extracted). The
-* redrawn latch gives 18.2 fF, 1.2 fF of it between the nodes, and the nodes match within 0.2 %
-* (make pairs, extracted, on the drawing of commit 2eae2db). The PMOS pair lifts the winning node
+* redrawn latch gives 18.2 fF, 1.2 fF of it between the nodes, and the nodes match within 0.5 %
+* (make pairs, extracted, on the drawing of commit 02200ba). The PMOS pair lifts the winning node
 * out of the common-mode dip.
 XMN1 OUTL OUTR TAIL VSS sg13_lv_nmos w=2.4u l=0.35u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMN2 OUTR OUTL TAIL VSS sg13_lv_nmos w=2.4u l=0.35u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
@@ -71,7 +71,7 @@ XMPBR NR OUTR VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.
 * wide outer ones carry SETN's and RSTN's drawn wiring and the cross-coupled gates. The block bench
 * assumed 9 fF of wiring on each. The compact core gave 24 and 22 fF (make pairs on commit 7b7ecab,
 * extracted), and the redrawn core gives 22.7 and 20.2 fF, 3.6 fF of it between the two (make
-* pairs, extracted, on the drawing of commit 2eae2db).
+* pairs, extracted, on the drawing of commit 02200ba).
 * The third input costs about 0.1 ns from SAE to DOUT against the former NAND2s (0.60 against
 * 0.49 ns on a 100 mV read at ss_cold, block bench sa.sp, schematic).
 XMNS1 SETN NR   SETM VSS sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
@@ -98,7 +98,7 @@ XMPRI RST RSTN VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5
 
 * output SR latch, NAND pair, holds while SETN and RSTN are high
 * Sized when Q and QB each carried about 17 fF of drawn wiring across the mirrored halves (8.7 and
-* 11.6 fF on the redrawn core, make pairs, extracted, on the drawing of commit 2eae2db): NMOS
+* 11.6 fF on the redrawn core, make pairs, extracted, on the drawing of commit 02200ba): NMOS
 * stacks 1.6u and the set-side PMOS 1.2u; the feedback PMOS only holds the state and stays at 0.6u.
 XMNQ1 Q   SETN QM  VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMNQ2 QM  QB   VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u

@@ -1301,7 +1301,8 @@ for net in ("VF", "VC", "VGL", "VGR"):
     spine_down(net, min(spines[net], key=lambda s: abs(s - sa_left)), UNDER[net])
 
 # VDD on Metal4 under each tap's riser, tied to every VDD track it crosses. It stops below the
-# PRE_N track of the pass channel, because beside the PRE_N spine it lifted PRE_N over 20 fF.
+# PRE_N track of the pass channel, because beside the PRE_N spine it lifted PRE_N to 20.1 fF
+# (make pairs, extracted, on the drawing of commit eec82c1).
 vdd_tracks = sorted({ty for c in channels[:len(SA)] for ty in track_y.get((c.index, "VDD"), [])})
 for net in ("VGL", "VGR"):
     riser = spines[net][0]

@@ -30,7 +30,7 @@ The core (precharge, column mux, sense amplifier and ladder) is drawn by `layout
 passes the kit's DRC, LVS and extraction, and the slice benches (`march`, `power`, `offset`)
 simulate its extraction inside the slice. The column block sits on the bitcell pitch with its
 decode beside it, the sense amplifier lies below it in rows that face each other in pairs, and the
-ladder stands upright beside the sense amplifier, 38.2 by 80.3 um in all
+ladder stands upright beside the sense amplifier, 38.2 by 78.4 um in all
 (`doc/plots/core_layout.png`). The sense amplifier's set and reset gates are cross-coupled NAND3s
 that exclude each other, and once one of them has fired a series PMOS on the data-line side of the
 losing pass device cuts that side from its data line. The sense timer follows a dummy wordline,
@@ -96,33 +96,32 @@ decision at any of the five corners in the same run. The sign-off labels the sli
 netlists is the extraction.
 
 The next table gives the wiring of the drawn core against the targets of the architecture's
-budget, from `make pairs` on the drawing of commit 2eae2db (extracted). The compact core before
+budget, from `make pairs` on the drawing of commit 02200ba (extracted). The compact core before
 the sense amplifier was redrawn (commit 7b7ecab) held 483.6 fF on 3,062 um2, and the first drawing
 836 fF on 5,762 um2.
 
 | Figure | Target | Extracted |
 |---|---|---|
-| Wiring in all | 350 fF max | 470.2 fF |
+| Wiring in all | 350 fF max | 469.6 fF |
 | Each latch node (OUTL, OUTR) | 8 fF max | 18.2 and 18.1 fF |
-| Each column select SEL0 to SEL3 | 10 fF max | 8.6 to 11.4 fF |
-| Each column select SEL_N0 to SEL_N3 | 10 fF max | 12.5 to 17.6 fF |
+| Each column select SEL0 to SEL3 | 10 fF max | 8.3 to 10.9 fF |
+| Each column select SEL_N0 to SEL_N3 | 10 fF max | 12.0 to 17.1 fF |
 | PRE_N | 20 fF max | 19.8 fF |
 | Each bitline inside the core | 6 fF max | 4.6 to 5.3 fF |
 | Any bitline to one switching net | 0.5 fF max | 0.05 fF |
-| DL's less DLB's coupling to one switching net | 0.04 fF max | 0.035 fF |
-| Each pass-gate tap (VGL, VGR) to all switching nets | 1 fF max | 1.17 and 1.48 fF |
-| VGL to VGR | 1 fF max | 0.40 fF |
-| Area (bounding box) | 3,000 um2 max | 3,067 um2 |
+| DL's less DLB's coupling to one switching net | 0.04 fF max | 0.033 fF |
+| Each pass-gate tap (VGL, VGR) to all switching nets | 1 fF max | 1.16 and 1.48 fF |
+| VGL to VGR | 1 fF max | 0.38 fF |
+| Area (bounding box) | 3,000 um2 max | 2,998 um2 |
 
-The total, the latch nodes, SEL1 and SEL2, the SEL_N lines, the taps and the area stay above their
-targets. The latch nodes now couple 1.2 fF to each other, against 12.2 fF before: each latch row
+The total, the latch nodes, SEL1, the SEL_N lines and the taps stay above their targets. The latch nodes now couple 1.2 fF to each other, against 12.2 fF before: each latch row
 has in its channel only the stubs of the node whose track is nearer to it, and takes the other
 node out beyond the row, and the nodes rise on Metal5 with VDD between them. The pass gates and
 the tap selectors reach VGL and VGR beyond their rows too. Of the taps' coupling to switching nets,
-0.37 fF is to the latch node at the pass device's drain, and the rest is spread over many nets
-below 0.12 fF each. DL and DLB match within 0.12 % in total capacitance, the latch nodes within
-0.18 % and NL and NR within 0.27 %. SETN is 11.7 % heavier than RSTN (22.7 against 20.2 fF),
-because SETN also reaches the DOUT pull-up. The bitline pairs match within 0.4 to 2.7 %, because
+0.36 fF is to the latch node at the pass device's drain, and the rest is spread over many nets
+below 0.12 fF each. DL and DLB match within 0.09 % in total capacitance, the latch nodes within
+0.49 % and NL and NR within 0.07 %. SETN is 11.7 % heavier than RSTN (22.7 against 20.2 fF),
+because SETN also reaches the DOUT pull-up. The bitline pairs match within 0.4 to 2.8 %, because
 each bitline has its own column's data-line stub beside it on one side only.
 
 The next table compares the read at tt of the first drawn core with that of the compact core. The
