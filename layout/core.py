@@ -551,8 +551,7 @@ SA = [
 # Latch channel: OUTR's track nearest the NMOS row and OUTL's nearest the PMOS row, both rails
 # between them. Each row takes its other node out beyond the row, to a line on that node's
 # riser, so that no stub of one node runs across the channel beside the other's. The nodes are
-# this way round because the NMOS row's far side, which also holds the common source and SAE,
-# loads its far node more: with OUTR there, OUTR came out the heavier in the extraction.
+# this way round because they match so in the extraction, and did not with the two exchanged.
 LATCH = 4
 
 # Metal3 lines beyond the rows, from the edge of the diffusions (um). They may run over the
