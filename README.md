@@ -124,6 +124,11 @@ below 0.12 fF each. DL and DLB match within 0.09 % in total capacitance, the lat
 because SETN also reaches the DOUT pull-up. The bitline pairs match within 0.4 to 2.8 %, because
 each bitline has its own column's data-line stub beside it on one side only.
 
+On this drawing the march at ss_cold (`signoff sim signoff/sahrix.toml march --corner ss_cold`,
+extracted core) made no bit error, with 1.98 ns of access, 101.3 mV as the least and 127.3 mV as
+the largest differential at SAE, and the core bench `core_read` at ss_cold made no wrong
+decision.
+
 The next table compares the read at tt of the first drawn core with that of the compact core. The
 first row's march and power figures come from `signoff sim` of the march and power benches on
 commit df0c148, whose slice simulates the circuits of commit cf62cf4 (the swings of any bitline and
