@@ -224,6 +224,13 @@ def via45(x, y):
     box(METAL5, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def via35(x, y):
+    """Metal3 to Metal5, its Metal4 pad long enough for the minimum area."""
+    via34(x, y)
+    via45(x, y)
+    box(METAL4, x - 0.1, y - 0.37, x + 0.1, y + 0.37)
+
+
 # ------------------------------------------------------------------------------
 # Placements: one diffusion, its gates side by side
 # ------------------------------------------------------------------------------
@@ -233,6 +240,8 @@ class Placement:
     def __init__(self, terminals, gates, w, l, pmos, pitch=TERMINAL):
         self.terminals, self.gates, self.w, self.l, self.pmos, self.pitch = terminals, gates, w, l, pmos, pitch
         self.x = None
+        self.far = False      # gate heads beyond the diffusions, away from the channel
+        self.bridge = False   # terminals both joined beyond the row and stubbed to a track
 
     @property
     def width(self):
@@ -252,6 +261,20 @@ def dummy(name, fingers, rail):
     return Placement([rail, rail], [rail], w / fingers, l, pmos)
 
 
+def outward(placement):
+    placement.far = True
+    return placement
+
+
+def wide_dummy(name, fingers, rail):
+    """A dummy with two gates, as wide as a two-finger device, that joins its row's sources below."""
+    _, _, _, size, pmos = DEVICES[name]
+    w, l = SIZES[size]
+    placement = Placement([rail] * 3, [rail] * 2, w / fingers, l, pmos)
+    placement.bridge = True
+    return placement
+
+
 def stack(names, terminals, fingers=1):
     """Devices of one size in series or in parallel on one diffusion, checked against their nets."""
     gates = []
@@ -267,11 +290,16 @@ def stack(names, terminals, fingers=1):
 class Row:
     """Devices along one line, heads towards the channel that the row shares with its partner."""
 
-    def __init__(self, pmos, placements, up):
+    def __init__(self, pmos, placements, up, below=(), far=()):
         self.pmos, self.placements, self.up = pmos, placements, up
         self.terminals = []   # (net, x, y)
         self.y = None         # edge of the diffusions away from the channel
         self.right_tap = True
+        self.below_nets = set(below)   # joined on Metal1 beyond the diffusions, with no track
+        self.below = []                # x of those terminals
+        self.far_nets = set(far)       # on Metal2 beyond the diffusions, to a line of their own
+        self.far_heads = []            # (net, x, y) of gate heads beyond the diffusions
+        self.far_terms = []            # (net, x, y) of terminals joined beyond the diffusions
 
     def v(self, offset):
         return self.y + offset if self.up else self.y - offset
@@ -326,7 +354,16 @@ def draw_placement(row, p):
         for index in range(count):
             bottom = (tall - span) / 2 + index * 0.34
             rect(CONT, x - 0.08, bottom, x + 0.08, bottom + 0.16)
+        if net in row.below_nets:
+            rect(METAL1, x - 0.13, -BELOW, x + 0.13, max(tall, 0.36))
+            row.below.append(x)
+            if not p.bridge:
+                continue
         rect(METAL1, x - 0.13, 0, x + 0.13, max(tall, 0.36))
+        if net in row.far_nets:
+            via12(x, row.v(tall / 2))
+            row.far_terms.append((net, x, row.v(tall / 2)))
+            continue
         if net not in INTERNAL:
             via12(x, row.v(tall / 2))
             row.terminals.append((net, x, row.v(tall / 2)))
@@ -335,6 +372,14 @@ def draw_placement(row, p):
     head = tall + 0.16
     half = max(p.l, 0.3) / 2
     for x, net in zip(gates, p.gates):
+        if p.far or net in row.far_nets:
+            rect(GATPOLY, x - p.l / 2, -0.39, x + p.l / 2, channel[1] + 0.18)
+            rect(GATPOLY, x - half, -0.39, x + half, -0.09)
+            rect(CONT, x - 0.08, -0.32, x + 0.08, -0.16)
+            rect(METAL1, x - 0.15, -0.39, x + 0.15, -0.09)
+            via12(x, row.v(-0.24))
+            row.far_heads.append((net, x, row.v(-0.24)))
+            continue
         rect(GATPOLY, x - p.l / 2, channel[0] - 0.18, x + p.l / 2, head)
         rect(GATPOLY, x - half, head - 0.07, x + half, head + 0.23)
         rect(CONT, x - 0.08, head, x + 0.08, head + 0.16)
@@ -431,19 +476,25 @@ DECODE = [decode_pair("0", "1", "1"), decode_pair("3", "2", "0")]
 # Sense amplifier rows, bottom to top
 # ------------------------------------------------------------------------------
 def common_centroid(a, b, fingers, rail, centre=None):
-    """Dummy, A, B, centre, B, A, dummy: each device's fingers mirrored about the axis."""
-    centre = centre or [dummy(a, fingers, rail)]
-    return ([dummy(a, fingers, rail), finger(a, fingers), finger(b, fingers, True)] + centre
-            + [finger(b, fingers), finger(a, fingers, True), dummy(a, fingers, rail)])
+    """Dummy, A, B, centre, B, A, dummy: each device's fingers mirrored about the axis.
+
+    The drains face the dummies and the sources face each other, so that no drain of A stands
+    beside a drain of B.
+    """
+    centre = [dummy(a, fingers, rail)] if centre is None else centre
+    return ([dummy(a, fingers, rail), finger(a, fingers, True), finger(b, fingers)] + centre
+            + [finger(b, fingers, True), finger(a, fingers), dummy(a, fingers, rail)])
 
 
 SA = [
     # ladder tap selectors, with the PMOS of the reset and set inverters between the PMOS selectors
+    # The selector outputs run down to the tap lines under the block rather than into the channel.
     # Three fingers each put VDD at the inner ends, so that RST and SET, and RSTN and SETN, keep
     # one track each.
     (Row(False, centred([stack(["XNL1", "XNL0"], ["VSS", "GLS", "VSS"]), finger("XSLS"),
                          stack(["XSLF", "XSLC"], ["VF", "VGL", "VC"]), stack(["XSRC", "XSRF"], ["VC", "VGR", "VF"]),
-                         finger("XSRS", flip=True), stack(["XNR0", "XNR1"], ["VSS", "GRS", "VSS"])]), True),
+                         finger("XSRS", flip=True), stack(["XNR0", "XNR1"], ["VSS", "GRS", "VSS"])]), True,
+         far=["VGL", "VGR"]),
      Row(True, centred([stack(["XPL1", "XPL0"], ["VDD", "GLI", "GLS"]),
                         stack(["XMPRI"] * 3, ["RST", "VDD", "RST", "VDD"], 3),
                         stack(["XMPSI"] * 3, ["VDD", "SET", "VDD", "SET"], 3),
@@ -477,18 +528,37 @@ SA = [
     (Row(False, centred(common_centroid("XMNBL", "XMNBR", 2, "VSS")), True),
      Row(True, centred(common_centroid("XMPBL", "XMPBR", 2, "VDD")), False)),
     # latch and footer
-    (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [finger("XMNF", 2, True), finger("XMNF", 2)])),
-         True),
-     Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD")), False)),
+    # The common source is joined below the NMOS row, and SAE reaches the footer's gates there too.
+    # The PMOS sources are joined above their row in the same way, and reach VDD through the
+    # centre dummy. Each row then has stubs in the channel only of the node whose track is nearer
+    # to it, and those of the other node run outward to a line beyond the row.
+    (Row(False, centred(common_centroid("XMN1", "XMN2", 2, "VSS", [outward(stack(["XMNF"] * 2, ["VSS", "TAIL", "VSS"], 2))])),
+         True, below=["TAIL"], far=["OUTL"]),
+     Row(True, centred(common_centroid("XMP1", "XMP2", 2, "VDD", [wide_dummy("XMP1", 2, "VDD")])), False, below=["VDD"], far=["OUTR"])),
     # losing side cut, latch node and data-line precharge, then the pass devices
-    (Row(True, centred([finger("XPBLD", flip=True), finger("XMPRL"), finger("XMCL", 2), finger("XMCL", 2, True),
-                        finger("XEQD", flip=True), finger("XMCR", 2), finger("XMCR", 2, True),
-                        finger("XMPRR", flip=True), finger("XPBLBD")]), True),
+    # The latch-node precharge stands beside the equaliser, across the channel from the centre
+    # dummies of the pass row, so that both nodes' stubs face rail stubs.
+    (Row(True, centred([finger("XPBLD", flip=True), finger("XMCL", 2, True), finger("XMCL", 2), finger("XMPRL"),
+                        finger("XEQD", flip=True), finger("XMPRR", flip=True), finger("XMCR", 2, True),
+                        finger("XMCR", 2), finger("XPBLBD")]), True),
      # The centre dummy is split, one for each half, so that the inner fingers keep a dummy beside
-     # them when the halves are spread apart.
+     # them when the halves are spread apart. The gates take the ladder taps above the row, clear of
+     # every stub in the channel.
      Row(True, centred(common_centroid("XMPL", "XMPR", 2, "VDD", [dummy("XMPL", 2, "VDD"), dummy("XMPL", 2, "VDD")])),
-         False)),
+         False, far=["VGL", "VGR"])),
 ]
+
+# Latch channel: OUTR's track nearest the NMOS row and OUTL's nearest the PMOS row, both rails
+# between them. Each row takes its other node out beyond the row, to a line on that node's
+# riser, so that no stub of one node runs across the channel beside the other's. The nodes are
+# this way round because they match so in the extraction, and did not with the two exchanged.
+LATCH = 4
+
+# Metal3 lines beyond the rows, from the edge of the diffusions (um). They may run over the
+# Metal1 lines below a row, which stop 0.18 um short of the gate heads beyond it.
+FAR_LINES = {"OUTL": 0.73, "OUTR": 0.73, "VGL": 0.75, "VGR": 1.59}
+BELOW = 0.83
+SA_LEVELS = {LATCH: [["OUTR"], ["VSS"], ["VDD"], ["OUTL"]]}
 
 COLUMNS = [
     (Row(False, column_row(gate_a("XTN")), True),
@@ -532,21 +602,26 @@ def collect(row):
     """Nets with the x of each terminal, before the row is drawn; taps at both ends."""
     found = []
     for p in row.placements:
-        found += [(net, p.x + 2 * k * p.pitch) for k, net in enumerate(p.terminals)]
-        found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates)]
+        found += [(net, p.x + 2 * k * p.pitch) for k, net in enumerate(p.terminals)
+                  if net not in row.below_nets or p.bridge]
+        if not p.far:
+            found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates) if net not in row.far_nets]
     rail = "VDD" if row.pmos else "VSS"
     left, right = row.left - 0.7, row.right + 0.7
     if any(on_bitline(net) for net, _ in found):
         # clear of the outer bitlines and their shields
         left, right = min(left, -1.0), max(right, 4 * COLUMN + 1.0)
     row.taps = [round(left, 3)] + ([round(right, 3)] if row.right_tap else [])
-    found += [(rail, x) for x in row.taps]
+    found = [(net, x) for net, x in found if net not in row.far_nets] + [(rail, x) for x in row.taps]
     return [(net, x) for net, x in found if not on_bitline(net) and net not in INTERNAL]
 
 
 # Sandwiched pairs from the A row up. The cut devices' PL and PR sit below DL and DLB, so that no
 # PL stub from the cut row runs up beside a DLB stub from the pass row, which the common centroid
 # puts nearer the axis than DL.
+# pairs with a rail between their tracks
+SHIELDED = {"OUTL", "RSTN"}
+shielded = SHIELDED | {MIRROR[net] for net in SHIELDED}
 SANDWICH_ORDER = ["QB", "RSTN", "NL", "OUTL", "PL", "DL", "VGL"]
 
 
@@ -569,7 +644,7 @@ class Channel:
     def extent(self, net):
         xs = [x for n, x in self.nets_a + self.nets_b if n == net] + self.extra.get(net, [])
         left, right = min(xs) - 0.15, max(xs) + 0.15
-        if self.fixed and net not in RAILS:
+        if self.fixed and self.index >= len(SA) and net not in RAILS:
             # a track that reaches into a column crosses both of its bitlines
             for column in range(4):
                 start, end = column * COLUMN + BL_X - 0.3, column * COLUMN + BLB_X + 0.3
@@ -611,6 +686,11 @@ class Channel:
                 if side_of(left) != side_of(right):
                     side = "M"
                 if overlaps(el, er):
+                    if left in SHIELDED and side == "M":
+                        # a shielded pair goes to the side of the row that holds most of its stubs
+                        count_a = sum(n == left for n, _ in self.nets_a)
+                        count_b = sum(n == left for n, _ in self.nets_b)
+                        side = "A" if count_a > count_b else "B" if count_b > count_a else "M"
                     sandwiches[side].append((left, right))
                 else:
                     groups[side].append([(left, el), (right, er)])
@@ -629,15 +709,20 @@ class Channel:
         plan = [[(rail_a, None)]]
         for side, rail in (("A", rail_a), ("M", rail_a), ("B", rail_b)):
             for left, right in sorted(sandwiches[side], key=lambda pair: (SANDWICH_ORDER + [pair[0]]).index(pair[0])):
-                # a rail on both sides, so that each net of the pair has the other and a rail beside it
+                # a rail on both sides of the pair, and one between the nets of a shielded pair
                 if plan[-1] != [(rail, None)]:
                     plan.append([(rail, None)])
-                plan += [[(left, self.extent(left))], [(right, self.extent(right))], [(rail, None)]]
+                if left in SHIELDED:
+                    plan += [[(left, self.extent(left))], [(rail, None)], [(right, self.extent(right))], [(rail, None)]]
+                else:
+                    plan += [[(left, self.extent(left))], [(right, self.extent(right))], [(rail, None)]]
             levels = []
             for group in sorted(groups[side], key=order):
                 fit(levels, group)
             plan += levels[::-1] if side == "B" else levels
         if plan[-1] != [(rail_b, None)]:
+            if plan[-1][0][1] is None:
+                plan.pop()   # the last pair's closing rail, where the row's own rail will do
             plan.append([(rail_b, None)])
         self.levels = [[net for net, _ in level] for level in plan]
         self.sandwiched = {net for pair in sum(sandwiches.values(), []) for net in pair}
@@ -646,8 +731,10 @@ class Channel:
     def lift(self):
         """Moves a net up past every A-row stub that its B-row stubs would meet at the same x."""
         for _ in range(200):
+            # a net with two tracks is met by each row at the track nearer to it
             level = {net: i for i, nets in enumerate(self.levels) for net in nets}
-            top = {n: max(level[n], level[MIRROR[n]]) if n in self.sandwiched else level[n] for n in level}
+            first = {net: i for i, nets in reversed(list(enumerate(self.levels))) for net in nets}
+            top = {n: max(level[n], level[MIRROR[n]]) if n in self.sandwiched else first[n] for n in level}
             bottom = {n: min(level[n], level[MIRROR[n]]) if n in self.sandwiched else level[n] for n in level}
             clash = None
             for a, xa in self.nets_a:
@@ -675,7 +762,7 @@ class Channel:
 # ------------------------------------------------------------------------------
 # Floorplan: pairs of rows, each pair facing one channel
 # ------------------------------------------------------------------------------
-channels = [Channel(index, a, b) for index, (a, b) in enumerate(SA)]
+channels = [Channel(index, a, b, SA_LEVELS.get(index)) for index, (a, b) in enumerate(SA)]
 channels += [Channel(len(SA) + index, a, b, levels)
              for index, ((a, b), levels) in enumerate(zip(COLUMNS, COLUMN_LEVELS))]
 FIRST_DECODE = len(channels)
@@ -684,7 +771,12 @@ MAIN = channels[:FIRST_DECODE]
 
 # spines: net -> [x], fixed where the floorplan asks for it
 # PRE_N runs up beside the column block, outside the bitlines and away from the select spines.
-FIXED = {"DL": [AXIS - 1.3], "DLB": [AXIS + 1.3], "PRE_N": [AXIS + 6.3]}
+FIXED = {"DL": [AXIS - 1.3], "DLB": [AXIS + 1.3], "PRE_N": [AXIS + 6.3],
+         "OUTL": [AXIS - 4 * SPINE], "OUTR": [AXIS + 4 * SPINE], "VGL": [AXIS - 11 * SPINE], "VGR": [AXIS + 11 * SPINE]}
+
+# The latch nodes and the taps rise on Metal5, above their own Metal4 column, and VDD on Metal4
+# and Metal5 runs between the latch nodes.
+RAISED = {"OUTL", "OUTR", "VGL", "VGR"}
 for column in range(4):
     FIXED["SEL_N%d" % column] = [ZONE[2 * column]]
     FIXED["SEL%d" % column] = [ZONE[2 * column + 1]]
@@ -702,6 +794,15 @@ RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
                ("VDD", round(sa_left - 1.08, 3), list(range(len(SA)))),
                ("VSS", round(decode_left - 0.6, 3), DECODE_CHANNELS),
                ("VDD", round(decode_left - 1.08, 3), DECODE_CHANNELS)]
+
+# VDD at the axis over the pass channel, under the Metal5 VDD line between the latch nodes
+LATCH_CHANNELS = [index for index, c in enumerate(channels[:len(SA)]) if "OUTL" in c.nets]
+SHIELDS = [(AXIS, LATCH_CHANNELS[-1:])]
+# VDD beside the data-line spines from the pass channel up to the column block, where no other
+# spine stands between DLB and PRE_N on Metal4
+DATA_SHIELDS = [round(AXIS - 7 * SPINE, 3), round(AXIS + 7 * SPINE, 3)]
+RAIL_SPINES += [("VDD", round(x, 3), served) for x, served in SHIELDS]
+RAIL_SPINES += [("VDD", x, LATCH_CHANNELS[-1:]) for x in DATA_SHIELDS]
 assert ZONE[0] <= RAIL_SPINES[3][1] - SPINE, "select spines run into the rails of the sense amplifier"
 
 
@@ -733,7 +834,10 @@ for net, x, served in RAIL_SPINES:
     assert claim(net, x, min(served), max(served)), net
 for net, xs in FIXED.items():
     for x in xs:
-        assert claim(net, x, min(spread[net]), max(spread[net])), net
+        # a net with a line beyond a row keeps its column up to that row's channel
+        reach = spread.get(net, []) + [c.index for c in channels if net in c.a.far_nets | c.b.far_nets]
+        assert claim(net, x, min(reach), max(reach)), net
+assert claim("SAE", AXIS, min(spread["SAE"]), LATCH)
 
 # VF and VC reach the selectors from the ladder on spines of their own
 LADDER_RIGHT = round(sa_left - 2.2, 3)
@@ -823,16 +927,28 @@ def top_of_columns():
     return channels[FIRST_DECODE - 1].b.y
 
 
+def beyond(row):
+    """How far the lines beyond a row reach from its diffusions."""
+    return max([FAR_LINES[net] + 0.1 for net in row.far_nets] + [BELOW for _ in row.below_nets] + [0.0])
+
+
 def stack_up(group, y):
     previous = None
+    previous_far = 0.0
     for c in group:
         if previous is not None:
-            y += 1.1 if previous != c.a.pmos else 0.6
+            gap = 1.1 if previous != c.a.pmos else 0.6
+            room = max(beyond(c.a), previous_far)
+            if room:
+                # The column block's bitline pads and shields reach below its first row.
+                gap = max(gap, room + (0.45 if c.index >= len(SA) else 0.3))
+            y += gap
         c.a.y = y
         base = y + c.a.reach + 0.45
         c.tracks = [round(base + i * TRACK, 3) for i in range(len(c.levels))]
         c.b.y = y = round(c.tracks[-1] + 0.45 + c.b.reach, 3)
         previous = c.b.pmos
+        previous_far = beyond(c.b)
 
 
 def zone_clashes():
@@ -895,26 +1011,37 @@ for c in channels:
             draw_placement(row, p)
         for x in row.taps:
             draw_tap(row, x)
+        if row.below:
+            box(METAL1, min(row.below) - 0.13, row.v(-BELOW), max(row.below) + 0.13, row.v(-BELOW + 0.26))
         # one implant over the row, because the gaps between diffusions are below the pSD space
         if row.pmos:
             tall = max(max(p.w, 0.3) for p in row.placements)
             box(PSD, row.left - 0.18, row.v(-0.3), row.right + 0.18, row.v(tall + 0.3))
 
-    # sandwiched pairs: the stubs of both rise to the farther of the two tracks
+    # sandwiched pairs, a rail between those shielded: the stubs of both rise to the farther track
     sandwich = {}
     landings = {}
     for i, level in enumerate(c.levels[:-1]):
-        nxt = c.levels[i + 1]
-        if len(level) == 1 and len(nxt) == 1 and MIRROR.get(level[0]) == nxt[0]:
-            sandwich[level[0]] = nxt[0]
-            sandwich[nxt[0]] = level[0]
+        for nxt in c.levels[i + 1:i + 3]:
+            if len(level) == 1 and len(nxt) == 1 and MIRROR.get(level[0]) == nxt[0]:
+                sandwich[level[0]] = nxt[0]
+                sandwich[nxt[0]] = level[0]
+    # A shielded pair with as many stubs of each net from either row takes its own nearer track,
+    # since the two rows then give each net the same lengths. RSTN and SETN do so too: running
+    # every stub of the set and reset gates to the farther track cost more than it matched.
+    stubs = lambda row, net: sum(n == net for n, _, _ in row.terminals)
+    balanced = {net for net in sandwich if net in shielded
+                and stubs(c.a, net) == stubs(c.b, net) == stubs(c.a, sandwich[net]) == stubs(c.b, sandwich[net])}
+    balanced |= {net for net in sandwich if net in ("RSTN", "SETN")}
     for row in (c.a, c.b):
         for net, x, ty in row.terminals:
             if on_bitline(net) or net in INTERNAL:
                 continue
             ys = track_y[(c.index, net)] + track_y.get((c.index, sandwich.get(net)), [])
             target = min(ys, key=lambda t: abs(t - ty))
-            if net in sandwich:
+            if net in balanced:
+                target = min(track_y[(c.index, net)], key=lambda t: abs(t - ty))
+            elif net in sandwich:
                 target = max(ys) if row.up else min(ys)
             own = min(track_y[(c.index, net)], key=lambda t: abs(t - target))
             box(METAL2, x - 0.1, min(ty, target) - 0.15, x + 0.1, max(ty, target) + 0.15)
@@ -936,11 +1063,15 @@ for c in channels:
     for level, ty in zip(c.levels, c.tracks):
         for net in level:
             left, right = c.extent(net)
-            if net in sandwich:
+            if net in sandwich and net not in shielded:
                 # Every sandwiched track of the channel is as long as the longest of them, so that
                 # the stubs of each pair cross the same tracks.
-                ends = [c.extent(other) for other in sandwich]
+                ends = [c.extent(other) for other in sandwich if other not in shielded]
                 left, right = min(e[0] for e in ends), max(e[1] for e in ends)
+            elif net in shielded and MIRROR[net] in c.nets:
+                # a shielded pair's tracks are mirror images of each other
+                image = c.extent(MIRROR[net])
+                left, right = min(left, 2 * AXIS - image[1]), max(right, 2 * AXIS - image[0])
             if right - left < 0.8:
                 left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
             box(METAL3, left, ty - 0.1, right, ty + 0.1)
@@ -949,6 +1080,7 @@ for c in channels:
 # Spines on Metal4
 # ------------------------------------------------------------------------------
 lines = []   # (net, x, bottom, top)
+RAISED_RAILS = {("VDD", round(x, 3)) for x, _ in SHIELDS}
 for net, xs in spines.items():
     for x in xs:
         first, last = span[(net, x)]
@@ -957,11 +1089,65 @@ for net, xs in spines.items():
             served = [index for rail, spine, indices in RAIL_SPINES if rail == net and spine == x
                       for index in indices]
         ys = [ty for c in channels if c.index in served for ty in track_y.get((c.index, net), [])]
+        if not ys and net in RAISED:
+            lines.append([net, x, 1e9, -1e9])   # its ends come from the lines beyond the rows
+            continue
         if not ys:
             raise SystemExit(f"spine of {net} at {x} meets no track")
         for ty in ys:
+            if net in RAISED:
+                via35(x, ty)
+                continue
             via34(x, ty)
+            if (net, x) in RAISED_RAILS:
+                via45(x, ty)
         lines.append([net, x, min(ys) - 0.15, max(ys) + 0.15])
+
+# SAE up to the footer's gate heads below the latch's NMOS row
+heads = [head for head in channels[LATCH].a.far_heads if head[0] == "SAE"]
+sae_y = heads[0][2]
+for line in lines:
+    if line[0] == "SAE" and line[1] == AXIS:
+        line[3] = sae_y + 0.15
+box(METAL2, min(x for _, x, _ in heads) - 0.1, sae_y - 0.1, max(x for _, x, _ in heads) + 0.1, sae_y + 0.1)
+via23(AXIS, sae_y)
+via34(AXIS, sae_y)
+box(METAL3, AXIS - 0.37, sae_y - 0.1, AXIS + 0.37, sae_y + 0.1)
+
+# Each latch row's stubs of the node whose track lies across the channel run outward instead, to
+# a line beyond the row and up or down that node's riser.
+for row in [row for c in channels[1:len(SA)] for row in (c.a, c.b)] + [channels[0].b]:
+    for net in sorted(row.far_nets):
+        points = [point for point in row.far_terms + row.far_heads if point[0] == net]
+        riser = spines[net][0]
+        line_y = row.v(-FAR_LINES[net])
+        for _, x, y in points:
+            box(METAL2, x - 0.1, min(y, line_y) - 0.15, x + 0.1, max(y, line_y) + 0.15)
+            via23(x, line_y)
+        xs = [x for _, x, _ in points] + [riser]
+        box(METAL3, min(xs) - 0.15, line_y - 0.1, max(xs) + 0.15, line_y + 0.1)
+        via35(riser, line_y)
+        for line in lines:
+            if line[0] == net and line[1] == riser:
+                line[2], line[3] = min(line[2], line_y - 0.15), max(line[3], line_y + 0.15)
+
+# VDD between the tap lines beyond the pass row, from the VDD spine at the axis
+PASS = LATCH + 1
+pass_row = channels[PASS].b
+shield_y = pass_row.v(-(FAR_LINES["VGL"] + FAR_LINES["VGR"]) / 2)
+tap_xs = [x for net, x, _ in pass_row.far_heads]
+box(METAL3, min(tap_xs) - 0.1, shield_y - 0.1, max(tap_xs) + 0.1, shield_y + 0.1)
+via34(AXIS, shield_y)
+for line in lines:
+    if line[0] == "VDD" and line[1] == AXIS:
+        line[3] = max(line[3], shield_y + 0.15)
+
+for line in lines:
+    if line[0] == "VDD" and line[1] in DATA_SHIELDS:
+        line[3] = channels[PASS + 1].a.y - 0.3
+
+# The VDD line between the latch nodes on Metal5 runs as far down as they do.
+raised_low = min(line[2] for line in lines if line[0] in ("OUTL", "OUTR"))
 
 # spines of a mirrored pair span the same height, so that each runs as far beside its neighbours
 for left, right in PAIRS:
@@ -982,6 +1168,13 @@ for c in channels:
             box(NWELL, left, c.a.y - 0.31, right, c.b.y + 0.31)
         else:
             box(NWELL, left, row.v(-0.31), right, row.v(max(row.reach - 0.08, 0.65)))
+
+# PMOS rows back to back closer than the well space share one well across the gap
+well_span = lambda row: (row.taps[0] - 0.5, max(row.taps[-1] + 0.5, row.right + 0.31))
+for lower, upper in zip(channels, channels[1:]):
+    if lower.b.pmos and upper.a.pmos and upper.a.y - lower.b.y < 0.62 + 2 * 0.31:
+        (left_a, right_a), (left_b, right_b) = well_span(lower.b), well_span(upper.a)
+        box(NWELL, max(left_a, left_b), lower.b.y, min(right_a, right_b), upper.a.y)
 
 # ------------------------------------------------------------------------------
 # Bitlines on Metal4, straight up to the array edge
@@ -1056,7 +1249,7 @@ for (net, hy), xs in joins.items():
         box(METAL1, min(xs) - 0.23, hy - 0.15, max(xs) + 0.23, hy + 0.15)
 
 # ladder ends and taps to Metal3 lines under the block, each to its spine
-UNDER = {"VSS": -0.5, "VF": -0.94, "VC": -1.38, "VDD": -1.82, "VGL": -2.26, "VGR": -2.7}
+UNDER = {"VSS": -0.5, "VF": -0.91, "VGL": -1.32, "VC": -1.73, "VGR": -2.14, "VDD": -2.55}
 under_ends = {net: [] for net in UNDER}
 for net in ("VSS", "VF", "VC", "VDD"):
     x = max(hx for n, hx, hy in heads if n == net and hy < LADDER_Y)
@@ -1071,7 +1264,10 @@ def spine_down(net, x, to_y):
     for line in lines:
         if line[0] == net and abs(line[1] - x) < 1e-6:
             line[2] = min(line[2], to_y - 0.15)
-            via34(x, to_y)
+            if net in RAISED:
+                via35(x, to_y)
+            else:
+                via34(x, to_y)
             under_ends[net].append(x)
             return
     raise SystemExit(f"{net} has no spine at {x}")
@@ -1103,12 +1299,25 @@ spine_down("VDD", RAIL_SPINES[3][1], UNDER["VDD"])
 for net in ("VF", "VC", "VGL", "VGR"):
     spine_down(net, min(spines[net], key=lambda s: abs(s - sa_left)), UNDER[net])
 
+# VDD on Metal4 under each tap's riser, tied to every VDD track it crosses. It stops below the
+# PRE_N track of the pass channel, because beside the PRE_N spine it lifted PRE_N to 20.1 fF
+# (make pairs, extracted, on the drawing of commit eec82c1).
+vdd_tracks = sorted({ty for c in channels[:len(SA)] for ty in track_y.get((c.index, "VDD"), [])})
+for net in ("VGL", "VGR"):
+    riser = spines[net][0]
+    low = UNDER[net] + 0.37 + 0.25
+    high = track_y[(PASS, "PRE_N")][0] - 0.4
+    box(METAL4, riser - 0.1, low, riser + 0.1, high)
+    for ty in vdd_tracks:
+        if low + 0.15 < ty < high - 0.15:
+            via34(riser, ty)
+
 # ------------------------------------------------------------------------------
 # MIM capacitors over the ladder: Metal5 bottom plate at VSS, TopMetal1 top plate
 # ------------------------------------------------------------------------------
 CAP_COLUMNS = [LADDER_LEFT + 4.5, LADDER_LEFT + 14.0]
 CAPS = [("XCF", "VF", 6.0, 0, 1.0), ("XCC", "VC", 6.0, 0, 2.0),
-        ("XCGL", "VGL", 4.0, 1, 1.0), ("XCGR", "VGR", 4.0, 1, 2.0)]
+        ("XCGL", "VGL", 4.0, 1, 1.0), ("XCGR", "VGR", 4.0, 1, -2.0)]
 
 
 def mim(y, size, net, pad_x, centre):
@@ -1148,11 +1357,23 @@ for column, centre in enumerate(CAP_COLUMNS):
     via34(centre, UNDER["VSS"])
     under_ends["VSS"].append(centre)
 
+# selector outputs straight down to their tap lines, VC's line running on between the two
+for net, x, y in channels[0].a.far_terms:
+    box(METAL2, x - 0.1, UNDER[net] - 0.15, x + 0.1, y + 0.15)
+    via23(x, UNDER[net])
+    under_ends[net].append(x)
+under_ends["VC"].append(max(under_ends["VGL"]))
+
 for net, xs in under_ends.items():
     box(METAL3, min(xs) - 0.15, UNDER[net] - 0.1, max(xs) + 0.15, UNDER[net] + 0.1)
 
 for net, x, bottom, top in lines:
+    if net in RAISED:
+        box(METAL5, x - 0.1, bottom, x + 0.1, top)
+        continue
     box(METAL4, x - 0.1, bottom, x + 0.1, top)
+    if (net, x) in RAISED_RAILS:
+        box(METAL5, x - 0.1, min(bottom, raised_low), x + 0.1, top)
 
 # spines of two nets must keep their pitch wherever they run side by side
 for index, (net, x, low, high) in enumerate(lines):
