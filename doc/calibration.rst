@@ -142,8 +142,10 @@ The decision time is taken where ``cal_ctrl`` samples, in calibration reads at t
 calibration left. The mux is off in these reads, so the input is put on the data lines through 1
 kOhm and a bench switch that opens as SAE starts to rise, after which the lines float as after the
 mux turns off in a read. The trip point is bisected in that timing to 0.5 mV, from the read trip
-point's differential at SAE, and DOUT is the decision as CLK falls. The decision-time run then reads
-5 mV below that trip point, to set DOUT to 0, and 1 mV above it. Every run of a sample holds the
+point's differential at SAE. The decision of such a read is the sign of V(OUTL) - V(OUTR) as SAE
+falls, the way the latch went when its window closed, so that a read that has not resolved is not
+taken for the state DOUT had before it. The decision-time run then reads 5 mV below that trip
+point, to set DOUT to 0, and 1 mV above it. Every run of a sample holds the
 same devices in the same order, and runs differ only in sources, plain resistors and the data-line
 switch's resistance. A read of sample 10001 at ss_cold gave 1.080324 V at DOUT and -0.0705 mV at
 SAE, and the same deck without the data-line sources and switches gave 1.080323 V and -0.0711 mV.
@@ -256,45 +258,65 @@ ss_cold (``benches/offset.py``) leaves the gate at about 60 % of its step, while
 reads of the bisection come after the ladder has settled.
 
 On the compact core, with the latch whose set and reset exclude each other and whose losing side
-is cut, the clean-clone ``.ci/run`` of commit 7fa8c47 gives the figures below, 40 instances a
-corner.
+is cut, the next table gives the figures of 40 instances a corner. The first column of each corner
+is the clean-clone ``.ci/run`` of commit 7fa8c47, with the latch nodes at 27.8 fF and a trip point
+taken where DOUT first arrived. The second is ``signoff sim signoff/sahrix.toml offset --corner
+ss_cold,tt`` on commit 8323a95, with the latch channel redrawn (18.2 fF on each node, 1.2 fF between
+them) and the trip point taken from the latch nodes. Both are on the extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ss_cold
-     - tt
-   * - Uncalibrated and calibrated sigma
-     - 5.57 mV, 3.28 mV (ratio 0.588)
-     - 5.69 mV, 2.99 mV (ratio 0.526)
+     - ss_cold, 7fa8c47
+     - ss_cold, 8323a95
+     - tt, 7fa8c47
+     - tt, 8323a95
+   * - Uncalibrated sigma
+     - 5.57 mV
+     - 5.67 mV
+     - 5.69 mV
+     - 5.98 mV
+   * - Calibrated sigma (ratio)
+     - 3.28 mV (0.588)
+     - 2.96 mV (0.523)
+     - 2.99 mV (0.526)
+     - 2.96 mV (0.495)
    * - Largest calibrated offset
      - 12.76 mV
+     - 9.46 mV
      - 11.07 mV
+     - 9.02 mV
    * - Instances that keep VC, VF or neither
      - 31, 2, 7
+     - 22, 2, 16
      - 26, 0, 14
+     - 20, 3, 17
    * - Reads with SETN and RSTN below VDD/2 at once
-     - 0 in every instance
-     - 0 in every instance
-   * - Growth of the offset by calibration
-     - above 0.5 mV in 5 instances, 3.17 mV at most
-     - 0.13 mV at most
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest growth of the offset by calibration
+     - 3.17 mV, 5 instances above 0.5 mV
+     - 0.155 mV
+     - 0.13 mV
+     - 0.138 mV
    * - Decision 1 mV past the calibration-timing trip point
      - 1.92 to 2.07 ns in 19 instances, none in the window in 21
+     - 1.81 to 1.94 ns in every instance
      - 1.26 to 1.36 ns in 21 instances, none in the window in 19
+     - 1.18 to 1.24 ns in every instance
 
-The new latch never drives SETN and RSTN low together, where the first one did in 6 to 11 reads of
-every tt instance. Two effects of the first latch remain, and are larger on the compact core. The
-calibration-timing trip point lies 3 to 5 mV from the read's at ss_cold, in either direction, so
-calibration nulls an offset that differs from the reads', and it enlarged the offset in 5 ss_cold
-instances. And every decision that came in the decision run reached DOUT within about 0.06 ns of
-the window's end, so the read 1 mV past the trip point is hardly faster than one at it, and about
-half of them missed the window. The trip point is bisected as the input at which a decision first
-reaches DOUT by CLK fall, not where the latch flips, and the decision run reads 5 mV below it first.
-Which of these, or the drawn loads of the latch nodes (27.8 fF) and of SETN and RSTN (22 to
-24 fF), holds the decision back has not been isolated by a run. The rows ``cal_growth`` and
-``cal_decision_time`` stay open in ``signoff/pending``, and rows 4 and 5 stay met.
+On the first drawing of the compact core, OUTL and OUTR coupled 12.2 fF to each other, which
+counts twice in the latch's differential time constant, and an input up to 3 mV past the latch's
+flip point did not set SETN or RSTN before the window closed. DOUT then kept its earlier state,
+so ``cal_ctrl`` read stale decisions near balance, and the bisection on DOUT found a trip point up
+to 4 mV off the latch's in the direction of the instance's power-up state. With the redrawn
+latch channel every decision arrives with at least 0.46 ns to spare against the 2.4 ns row, and
+calibration enlarges no offset by more than 0.16 mV. The uncalibrated spread changed with the
+drawing because ngspice draws the mismatch of the extraction's devices in the order in which the
+netlist lists them, so each seed is a new instance. The offset run took 101 CPU-minutes a corner.
 
 4. Coarse step in both timings
 ------------------------------
