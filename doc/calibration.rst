@@ -323,8 +323,31 @@ netlist lists them, so each seed is a new instance. The offset run took 101 CPU-
 
 ``make vc-step`` bisects, at ss_cold, the trip point at gate code 00 and with VC on the left gate,
 both in reads and in calibration reads, and compares the shifts of the differential at SAE. The next
-table gives its run on commit 493d766, three samples of seed 1 on the extraction of the compact core
-with the sense amplifier whose losing side is cut.
+table gives its run on commit 8323a95, three samples of seed 1 on the extraction of the compact core
+with the redrawn latch channel, calibration reads decided by the latch nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - VC step, reads
+     - VC step, calibration reads
+     - Difference
+   * - 10001
+     - 4.441 mV
+     - 4.233 mV
+     - -4.7 %
+   * - 10002
+     - 4.326 mV
+     - 4.133 mV
+     - -4.5 %
+   * - 10003
+     - 4.459 mV
+     - 4.244 mV
+     - -4.8 %
+
+The steps agree within 10 % (largest 4.8 %). The run on commit 493d766, on the first drawing of the
+compact core with calibration reads decided by DOUT, gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -346,8 +369,8 @@ with the sense amplifier whose losing side is cut.
      - 4.433 mV
      - -7.8 %
 
-The steps agree within 10 % (largest 7.8 %), so the cut, which opens only once the exclusive set or
-reset has fired, leaves the trim in place through the decision in both timings. The earlier run
+There the steps agreed within 7.8 %. In both runs the cut, which opens only once the exclusive set
+or reset has fired, leaves the trim in place through the decision in both timings. The earlier run
 below, on commit a178dc9, was taken on the first latch through a private configuration that named
 that latch's schematic (``make vc-step VC_STEP_CONFIG=...``).
 

@@ -189,7 +189,9 @@ not repaired yet, and SR-1 only in part.
        ``cal_ctrl`` samples DOUT, and a balanced latch drove DOUT from both sides.
      - serious
      - Set and reset are cross-coupled NAND3s that exclude each other. Calibration reads have a
-       window of their own that ends before CLK falls.
+       window of their own that ends before CLK falls. The latch nodes run on separate tracks
+       behind rails (1.2 fF between them, 12.2 fF before), so that a 1 mV input resolves within
+       that window, and the offset bench decides a calibration read by the latch nodes.
      - ``offset``: ``cal_decision_time``, ``sa_both_low`` and ``cal_growth`` at ss_cold and tt;
        block bench ``sa``.
    * - SR-3

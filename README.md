@@ -63,31 +63,30 @@ asks for, so the sense window can be shortened. Access at ss_cold is 2.12 ns, 80
 the first drawn core, the cost of the NAND3 set and reset gates. Access at tt, 1.33 ns, meets the
 stretch row of 2.2 ns.
 
-The offset bench of the same run bisects reads of the extracted core with 40 mismatch instances at
-each corner. The next table gives its figures.
+The offset bench bisects reads of the extracted core with 40 mismatch instances at each corner.
+The next table gives its figures from `signoff sim signoff/sahrix.toml offset --corner ss_cold,tt`
+on commit 8323a95, whose sense amplifier has the redrawn latch channel.
 
 | Figure | Limit | ss_cold | tt |
 |---|---|---|---|
-| Uncalibrated offset sigma | | 5.57 mV | 5.69 mV |
-| Calibrated offset sigma | 4 mV max at tt (stretch) | 3.28 mV | 2.99 mV |
-| 4. Calibrated over uncalibrated sigma | 0.60 max at ss_cold | 0.588 | 0.526 |
-| 5. Largest calibrated offset | 25 mV max at ss_cold | 12.76 mV | 11.07 mV |
-| Instances that keep VC, VF or neither | | 31, 2, 7 | 26, 0, 14 |
+| Uncalibrated offset sigma | | 5.67 mV | 5.98 mV |
+| Calibrated offset sigma | 4 mV max at tt (stretch) | 2.96 mV | 2.96 mV |
+| 4. Calibrated over uncalibrated sigma | 0.60 max at ss_cold | 0.523 | 0.495 |
+| 5. Largest calibrated offset | 25 mV max at ss_cold | 9.46 mV | 9.02 mV |
+| Instances that keep VC, VF or neither | | 22, 2, 16 | 20, 3, 17 |
 | Reads with SETN and RSTN below VDD/2 at once (project row) | 0 max | 0 | 0 |
-| Calibration's growth of an offset, largest (project row) | 0.5 mV max | 3.17 mV | 0.13 mV |
-| Calibration decision 1 mV past the trip point (project row) | 2.4 ns max | 1.92 to 2.07 ns, 21 late | 1.26 to 1.36 ns, 19 late |
+| Calibration's growth of an offset, largest (project row) | 0.5 mV max | 0.155 mV | 0.138 mV |
+| Calibration decision 1 mV past the trip point (project row) | 2.4 ns max | 1.81 to 1.94 ns | 1.18 to 1.24 ns |
 
-Rows 4 and 5 stay met, but calibration does less than on the first drawn core, where the ratio was
-0.42 (clean-clone run of commit cf62cf4). In a calibration read the latch decides on the data lines
-alone, and its trip point there lies 3 to 5 mV from that of a read at ss_cold, in either
-direction, so calibration nulls an offset that reads do not have exactly, and in 5 instances it
-enlarged the offset. A decision 1 mV past the calibration-timing trip point came within the window
-in only about half of the instances (`doc/failures.rst`). Both project rows stay open in
-`signoff/pending`. The balanced latch no longer pulls SETN and RSTN low together in any read of
-any instance. The VC step seen in calibration reads agrees with that in reads within 7.8 % (`make
-vc-step`, `doc/calibration.rst`).
+Every row is met. Before the latch channel was redrawn, OUTL and OUTR coupled 12.2 fF to each
+other, an input up to 3 mV past the latch's flip point did not resolve within the calibration
+window at ss_cold, and `cal_ctrl` read stale decisions near balance. In the clean-clone run of
+commit 7fa8c47 calibration then enlarged 5 ss_cold offsets by more than 0.5 mV (3.17 mV at most),
+21 of the 40 decision reads at ss_cold missed the window, and the ratio of row 4 was 0.588
+(`doc/calibration.rst`, `doc/failures.rst`). The balanced latch pulls SETN and RSTN low together
+in no read of any instance.
 
-The power bench of the same run gives 162.9 uA at tt (130 uA max, open), 1,109 fJ a read and 846 fJ
+The power bench of the clean-clone run of commit 7fa8c47 gives 162.9 uA at tt (130 uA max, open), 1,109 fJ a read and 846 fJ
 a write. The charge meter (`make charge`, `doc/charge.rst`) splits that by block: at tt the control
 takes 381 fC of a read cycle and the core 409 fC, of 924 fC in all. The core bench of the
 extraction (`core_read`, reads of 60 mV on every column with every gate code) made no wrong
