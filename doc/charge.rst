@@ -158,3 +158,46 @@ dummy path runs. A read costs 924 fC, 1,109 fJ, and a write 705 fC, 846 fJ. The 
 a write cycle, 815 fC, is 162.9 uA at 200 MHz, the power bench's figure on the same commit, and
 still 25 % above the 650 fC that the supply-current limit allows. The control (381 fC) and the core
 (409 fC) still take 85 % of a read.
+
+5. Redrawn latch channel
+------------------------
+
+The tables below come from ``make charge`` on commit 5f9662c, whose circuits are those of commit
+8323a95, the sense amplifier with the latch nodes on separate tracks behind rails.
+
+Charge a cycle in fC at tt:
+
+=====================  =====  ===========  =====  =====
+Block                  Idle   Calibration  Read   Write
+=====================  =====  ===========  =====  =====
+Input latches          21.0   16.9         54.3   22.4
+Row decoder            0.0    0.0          80.1   70.3
+Array                  0.0    0.0          0.0    1.5
+Control                113.9  206.9        375.9  299.3
+Core, with its ladder  21.3   152.9        381.0  295.5
+Write driver           -0.2   0.0          -0.5   16.1
+cal_ctrl bridges       0.0    0.0          0.0    0.0
+Ladder alone (copy)    20.9   21.3         20.9   20.9
+Analog total           156.0  376.7        890.8  705.1
+=====================  =====  ===========  =====  =====
+
+Charge a cycle in fC at ss_cold:
+
+=====================  =====  ===========  =====  =====
+Block                  Idle   Calibration  Read   Write
+=====================  =====  ===========  =====  =====
+Input latches          17.9   14.2         46.8   19.5
+Row decoder            0.0    0.0          71.7   62.8
+Array                  0.0    0.0          0.0    1.2
+Control                98.8   176.8        324.9  260.3
+Core, with its ladder  17.7   128.4        329.5  214.2
+Write driver           -0.2   0.0          -0.5   13.6
+cal_ctrl bridges       0.0    0.0          0.0    0.0
+Ladder alone (copy)    17.3   17.6         17.3   17.3
+Analog total           134.2  319.4        772.4  571.6
+=====================  =====  ===========  =====  =====
+
+A read costs 891 fC at tt against 924 fC, 1,069 fJ. The core's share fell from 409 to 381 fC, as
+the latch nodes lost about 10 fF each and the taps their couplings to switching nets. The mean of a
+read and a write cycle, 798 fC, is about 160 uA at 200 MHz, still 23 % above the 650 fC that the
+supply-current limit allows. The control is unchanged and takes 376 fC of a read.
