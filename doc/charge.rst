@@ -197,7 +197,7 @@ Ladder alone (copy)    17.3   17.6         17.3   17.3
 Analog total           134.2  319.4        772.4  571.6
 =====================  =====  ===========  =====  =====
 
-A read costs 891 fC at tt against 924 fC, 1,069 fJ. The core's share fell from 409 to 381 fC, as
-the latch nodes lost about 10 fF each and the taps their couplings to switching nets. The mean of a
+A read costs 891 fC at tt against 924 fC, 1,069 fJ. The core's share fell from 409 to 381 fC, and
+each latch node carries about 10 fF less wiring. The mean of a
 read and a write cycle, 798 fC, is about 160 uA at 200 MHz, still 23 % above the 650 fC that the
 supply-current limit allows. The control is unchanged and takes 376 fC of a read.
