@@ -441,8 +441,12 @@ def nand_p(c):
     return stack([f"XPS{n}C", f"XPS{n}B", f"XPS{n}A"], ["VDD", "SEL_N" + n, "VDD", "SEL_N" + n])
 
 
-# select spines between the decode and the columns, outside the reach of any bitline
-ZONE = [round(-3.7 - SPINE * k, 3) for k in range(8)]
+# select spines between the decode and the columns, outside the reach of any bitline, listed
+# from the columns outward
+# The SEL_N spines of the lower decode pair run up past the upper pair, so SEL0 and SEL1 stand
+# between them rather than beside SEL_N0 and SEL_N1 over their whole length.
+ZONE_NETS = ["SEL_N0", "SEL0", "SEL1", "SEL_N1", "SEL_N2", "SEL2", "SEL_N3", "SEL3"]
+ZONE = [round(-3.7 - SPINE * k, 3) for k in range(len(ZONE_NETS))]
 DECODE_RIGHT = ZONE[-1] - 0.9
 
 
@@ -469,7 +473,9 @@ def decode_pair(first, second, address):
     return rows
 
 
-DECODE = [decode_pair("0", "1", "1"), decode_pair("3", "2", "0")]
+# The second device of a pair is the farther from the spines, so that place goes to the column
+# whose select tracks are shorter across the column block.
+DECODE = [decode_pair("1", "0", "1"), decode_pair("3", "2", "0")]
 
 
 # ------------------------------------------------------------------------------
@@ -570,10 +576,11 @@ COLUMNS = [
 ]
 
 # Column channels, bottom to top. DL and DLB sit at the same distance from their rows, each
-# between two rail tracks, and the selects cross between them.
+# between two rail tracks, and the selects cross between them. The SEL_N tracks alternate short
+# and long, so that no two long ones run side by side across the columns.
 COLUMN_LEVELS = [
     [["VSS"], ["DL"], ["VSS"], ["SEL0"], ["SEL1"], ["SEL2"], ["SEL3"], ["VSS"], ["DLB"], ["VSS"]],
-    [["VDD"], ["DL"], ["VDD"], ["SEL_N0"], ["SEL_N1"], ["SEL_N2"], ["SEL_N3"], ["VDD"], ["DLB"], ["VDD"]],
+    [["VDD"], ["DL"], ["VDD"], ["SEL_N2"], ["SEL_N0"], ["SEL_N3"], ["SEL_N1"], ["VDD"], ["DLB"], ["VDD"]],
     [["VDD"], ["PRE_N"], ["VDD"]],
 ]
 
@@ -625,6 +632,30 @@ shielded = SHIELDED | {MIRROR[net] for net in SHIELDED}
 SANDWICH_ORDER = ["QB", "RSTN", "NL", "OUTL", "PL", "DL", "VGL"]
 
 
+def select_rank(net):
+    return 2 if net.startswith("SEL_N") else 0 if net.startswith("SEL") else 1
+
+
+def decode_levels(channel):
+    """SEL tracks lowest and SEL_N highest, towards their column channels, the address lines between."""
+    levels = []
+    for rank in range(3):
+        mine = []
+        nets = [net for net in channel.nets if net not in RAILS and select_rank(net) == rank]
+        for net in sorted(nets, key=lambda n: (-(channel.extent(n)[1] - channel.extent(n)[0]), n)):
+            for level in mine:
+                if all(not overlaps(channel.extent(net), channel.extent(other)) for other in level):
+                    level.append(net)
+                    break
+            else:
+                mine.append([net])
+        levels.append(mine)
+    selects, address, inverted = levels
+    # one address line between the two SEL_N tracks
+    inverted = inverted[:1] + address[-1:] + inverted[1:]
+    return [["VSS"]] + selects + address[:-1] + inverted + [["VDD"]]
+
+
 class Clash(Exception):
     pass
 
@@ -653,6 +684,11 @@ class Channel:
         return left, right
 
     def pack(self):
+        if self.index >= FIRST_DECODE:
+            self.levels = decode_levels(self)
+            self.sandwiched = set()
+            self.lift()
+            return
         if self.fixed:
             listed = {net for level in self.fixed for net in level}
             if listed != set(self.nets):
@@ -777,9 +813,8 @@ FIXED = {"DL": [AXIS - 1.3], "DLB": [AXIS + 1.3], "PRE_N": [AXIS + 6.3],
 # The latch nodes and the taps rise on Metal5, above their own Metal4 column, and VDD on Metal4
 # and Metal5 runs between the latch nodes.
 RAISED = {"OUTL", "OUTR", "VGL", "VGR"}
-for column in range(4):
-    FIXED["SEL_N%d" % column] = [ZONE[2 * column]]
-    FIXED["SEL%d" % column] = [ZONE[2 * column + 1]]
+for net, x in zip(ZONE_NETS, ZONE):
+    FIXED[net] = [x]
 
 block_right = max(row.right for c in MAIN for row in (c.a, c.b)) + 0.7
 sa_left = min(row.left for c in channels[:len(SA)] for row in (c.a, c.b)) - 0.7
@@ -986,7 +1021,7 @@ stack_up(MAIN, 0.0)
 column_y = {net: ty for c in channels[len(SA):FIRST_DECODE] for level, ty in zip(c.levels, c.tracks)
             for net in level if net in FIXED}
 best = None
-for step in range(600):
+for step in range(2500):
     decode_y = round(DECODE_Y + 0.02 * step, 3)
     stack_up(channels[FIRST_DECODE:], decode_y)
     if channels[-1].b.y > top_of_columns() or zone_clashes():
