@@ -821,14 +821,15 @@ sa_left = min(row.left for c in channels[:len(SA)] for row in (c.a, c.b)) - 0.7
 decode_left = min(row.left for c in channels[FIRST_DECODE:] for row in (c.a, c.b)) - 0.7
 
 # Rails: spines at both sides of the main block and at the left of the decode, which joins the
-# left spines of the sense amplifier on Metal3 lines over the ladder.
+# left spines of the sense amplifier on Metal3 lines over the ladder. The VDD spines at the right
+# and at the decode stand off from VSS as far as the outline allows, to cut rail-to-rail coupling.
 DECODE_CHANNELS = list(range(FIRST_DECODE, len(channels)))
 RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
-               ("VDD", round(block_right + 1.08, 3), list(range(FIRST_DECODE))),
+               ("VDD", round(block_right + 1.46, 3), list(range(FIRST_DECODE))),
                ("VSS", round(sa_left - 0.6, 3), list(range(len(SA)))),
                ("VDD", round(sa_left - 1.08, 3), list(range(len(SA)))),
                ("VSS", round(decode_left - 0.6, 3), DECODE_CHANNELS),
-               ("VDD", round(decode_left - 1.08, 3), DECODE_CHANNELS)]
+               ("VDD", round(decode_left - 1.56, 3), DECODE_CHANNELS)]
 
 # VDD at the axis over the pass channel, under the Metal5 VDD line between the latch nodes
 LATCH_CHANNELS = [index for index, c in enumerate(channels[:len(SA)]) if "OUTL" in c.nets]
