@@ -823,6 +823,7 @@ decode_left = min(row.left for c in channels[FIRST_DECODE:] for row in (c.a, c.b
 # Rails: spines at both sides of the main block and at the left of the decode, which joins the
 # left spines of the sense amplifier on Metal3 lines over the ladder. The VDD spines at the right
 # and at the decode stand off from VSS as far as the outline allows, to cut rail-to-rail coupling.
+# That took 8.1 fF off the wiring in all (make pairs, extracted, commit 967f129 against d03089f).
 DECODE_CHANNELS = list(range(FIRST_DECODE, len(channels)))
 RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
                ("VDD", round(block_right + 1.46, 3), list(range(FIRST_DECODE))),
@@ -1018,7 +1019,8 @@ stack_up(MAIN, 0.0)
 
 # The decode sits above the ladder beside the column block, at the height that keeps its select
 # tracks apart from those of the columns where both run into the select spines, with the spines
-# as short as that allows.
+# as short as that allows. The SEL lines then hold 8.0 to 9.8 fF and the SEL_N lines 11.0 to
+# 12.2 fF (make pairs, extracted, on the drawing of commit 967f129).
 column_y = {net: ty for c in channels[len(SA):FIRST_DECODE] for level, ty in zip(c.levels, c.tracks)
             for net in level if net in FIXED}
 best = None
