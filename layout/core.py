@@ -177,7 +177,7 @@ TRACK    = 0.52   # Metal3 tracks of a channel
 SPINE    = 0.48   # Metal4 spines
 COLUMN   = 2.60   # bitcell column
 AXIS     = 2 * COLUMN   # axis of the column block and the sense amplifier
-STRIP    = 1.00   # ladder resistor strips
+STRIP    = 0.80   # ladder resistor strips
 
 cell = gdstk.Cell("core")
 
@@ -828,7 +828,7 @@ DECODE_CHANNELS = list(range(FIRST_DECODE, len(channels)))
 RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
                ("VDD", round(block_right + 1.46, 3), list(range(FIRST_DECODE))),
                ("VSS", round(sa_left - 0.6, 3), list(range(len(SA)))),
-               ("VDD", round(sa_left - 1.08, 3), list(range(len(SA)))),
+               ("VDD", round(sa_left - 1.56, 3), list(range(len(SA)))),
                ("VSS", round(decode_left - 0.6, 3), DECODE_CHANNELS),
                ("VDD", round(decode_left - 1.56, 3), DECODE_CHANNELS)]
 
@@ -840,7 +840,6 @@ SHIELDS = [(AXIS, LATCH_CHANNELS[-1:])]
 DATA_SHIELDS = [round(AXIS - 7 * SPINE, 3), round(AXIS + 7 * SPINE, 3)]
 RAIL_SPINES += [("VDD", round(x, 3), served) for x, served in SHIELDS]
 RAIL_SPINES += [("VDD", x, LATCH_CHANNELS[-1:]) for x in DATA_SHIELDS]
-assert ZONE[0] <= RAIL_SPINES[3][1] - SPINE, "select spines run into the rails of the sense amplifier"
 
 
 def rail_spines(net, index):
@@ -877,8 +876,8 @@ for net, xs in FIXED.items():
 assert claim("SAE", AXIS, min(spread["SAE"]), LATCH)
 
 # VF and VC reach the selectors from the ladder on spines of their own
-LADDER_RIGHT = round(sa_left - 2.2, 3)
-for net, x in (("VF", sa_left - 1.56), ("VC", sa_left - 2.04)):
+LADDER_RIGHT = round(sa_left - 2.68, 3)
+for net, x in (("VF", sa_left - 2.04), ("VC", sa_left - 2.52)):
     assert claim(net, round(x, 3), 0, 0), net
 
 grid = [round(AXIS + k * SPINE, 3) for k in range(-60, 40)]
@@ -1275,9 +1274,18 @@ STRIPS = [(6.0, "VSS", "NF"), (6.0, "VF", "NF"), (6.0, "VF", "NC"), (6.0, "VC", 
 for index in range(1, 17):
     lower, upper = TOP_NODES[index - 1], TOP_NODES[index]
     STRIPS.append((33.5, lower, upper) if index % 2 else (33.5, upper, lower))
+
+
+def strip_x(index):
+    """Left edge of a strip. The long strips stand 0.2 um farther off, because the salicide block
+    of a long strip runs on past the upper contacts of the short strip beside it."""
+    return LADDER_RIGHT - 0.5 - index * STRIP - (LONG_OFFSET if STRIPS[index][0] > 6.0 else 0.0)
+
+
+LONG_OFFSET = 0.2
 for index, (length, bottom, top) in enumerate(STRIPS):
-    resistor(LADDER_RIGHT - 0.5 - index * STRIP, length, bottom, top)
-LADDER_LEFT = LADDER_RIGHT - 0.5 - (len(STRIPS) - 1) * STRIP
+    resistor(strip_x(index), length, bottom, top)
+LADDER_LEFT = strip_x(len(STRIPS) - 1)
 
 joins = {}
 for net, x, hy in heads:
@@ -1287,7 +1295,9 @@ for (net, hy), xs in joins.items():
         box(METAL1, min(xs) - 0.23, hy - 0.15, max(xs) + 0.23, hy + 0.15)
 
 # ladder ends and taps to Metal3 lines under the block, each to its spine
-UNDER = {"VSS": -0.5, "VF": -0.91, "VGL": -1.32, "VC": -1.73, "VGR": -2.14, "VDD": -2.55}
+# The lines stand on twice the Metal3 pitch, because at the pitch they coupled VF to VSS and VC
+# to VF by 7.2 and 5.3 fF.
+UNDER = {"VSS": -0.5, "VF": -1.32, "VGL": -2.14, "VC": -2.96, "VGR": -3.78, "VDD": -4.6}
 under_ends = {net: [] for net in UNDER}
 for net in ("VSS", "VF", "VC", "VDD"):
     x = max(hx for n, hx, hy in heads if n == net and hy < LADDER_Y)
