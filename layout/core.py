@@ -576,12 +576,12 @@ COLUMNS = [
 ]
 
 # Column channels, bottom to top. DL and DLB sit at the same distance from their rows, each
-# between two rail tracks, and the selects cross between them. The SEL_N tracks alternate short
-# and long, so that no two long ones run side by side across the columns.
+# between two rail tracks, and the selects cross between them. The SEL_N tracks keep an empty
+# track between each other, and the two shortest stand beside the VDD shields.
 COLUMN_LEVELS = [
     [["VSS"], ["DL"], ["VSS"], ["SEL0"], ["SEL1"], ["SEL2"], ["SEL3"], ["VSS"], ["DLB"], ["VSS"]],
-    [["VDD"], ["DL"], ["VDD"], ["SEL_N2"], ["SEL_N0"], ["SEL_N3"], ["SEL_N1"], ["VDD"], ["DLB"], ["VDD"]],
-    [["VDD"], ["PRE_N"], ["VDD"]],
+    [["VDD"], ["DL"], ["VDD"], ["SEL_N0"], [], ["SEL_N2"], [], ["SEL_N3"], [], ["SEL_N1"], ["VDD"], ["DLB"], ["VDD"]],
+    [["VDD"], ["PRE_N"]],   # PRE_N beside the equaliser row, which needs no VDD track
 ]
 
 # ------------------------------------------------------------------------------
@@ -821,9 +821,9 @@ sa_left = min(row.left for c in channels[:len(SA)] for row in (c.a, c.b)) - 0.7
 decode_left = min(row.left for c in channels[FIRST_DECODE:] for row in (c.a, c.b)) - 0.7
 
 # Rails: spines at both sides of the main block and at the left of the decode, which joins the
-# left spines of the sense amplifier on Metal3 lines over the ladder. The VDD spines at the right
-# and at the decode stand off from VSS as far as the outline allows, to cut rail-to-rail coupling.
-# That took 8.1 fF off the wiring in all (make pairs, extracted, commit 967f129 against d03089f).
+# left spines of the sense amplifier on Metal3 lines over the ladder. Each VDD spine stands 0.86
+# to 0.96 um off its VSS spine, to cut rail-to-rail coupling. At the right and at the decode
+# that took 8.1 fF off the wiring in all (make pairs, extracted, commit 967f129 against d03089f).
 DECODE_CHANNELS = list(range(FIRST_DECODE, len(channels)))
 RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
                ("VDD", round(block_right + 1.46, 3), list(range(FIRST_DECODE))),
@@ -1017,20 +1017,24 @@ def zone_clashes():
 stack_up(MAIN, 0.0)
 
 # The decode sits above the ladder beside the column block, at the height that keeps its select
-# tracks apart from those of the columns where both run into the select spines, with the spines
-# as short as that allows. The SEL lines then hold 8.0 to 9.8 fF and the SEL_N lines 11.0 to
-# 12.2 fF (make pairs, extracted, on the drawing of commit 967f129).
+# tracks apart from those of the columns where both run into the select spines, with the longest
+# select run as short as that allows.
 column_y = {net: ty for c in channels[len(SA):FIRST_DECODE] for level, ty in zip(c.levels, c.tracks)
             for net in level if net in FIXED}
+# the horizontal run of each select, from its leftmost decode stub to its last column
+across = {net: max(c.extent(net)[1] for c in channels[len(SA):FIRST_DECODE] if net in c.nets)
+          - min(d.extent(net)[0] for d in channels[FIRST_DECODE:] if net in d.nets)
+          for net in ZONE_NETS}
 best = None
 for step in range(2500):
     decode_y = round(DECODE_Y + 0.02 * step, 3)
     stack_up(channels[FIRST_DECODE:], decode_y)
     if channels[-1].b.y > top_of_columns() or zone_clashes():
         continue
-    length = sum(abs(ty - column_y[net]) for d in channels[FIRST_DECODE:]
-                 for level, ty in zip(d.levels, d.tracks) for net in level if net in column_y)
-    if best is None or length < best[0] - 1e-6:
+    runs = [abs(ty - column_y[net]) + across[net] for d in channels[FIRST_DECODE:]
+            for level, ty in zip(d.levels, d.tracks) for net in level if net in across]
+    length = (round(max(runs), 3), sum(runs))
+    if best is None or length < best[0]:
         best = (length, decode_y)
 if best is None:
     raise SystemExit("no height for the decode")
@@ -1296,7 +1300,7 @@ for (net, hy), xs in joins.items():
 
 # ladder ends and taps to Metal3 lines under the block, each to its spine
 # The lines stand on twice the Metal3 pitch, because at the pitch they coupled VF to VSS and VC
-# to VF by 7.2 and 5.3 fF.
+# to VF by 7.2 and 5.3 fF (make pairs, extracted, on the drawing of commit 967f129).
 UNDER = {"VSS": -0.5, "VF": -1.32, "VGL": -2.14, "VC": -2.96, "VGR": -3.78, "VDD": -4.6}
 under_ends = {net: [] for net in UNDER}
 for net in ("VSS", "VF", "VC", "VDD"):
