@@ -473,8 +473,8 @@ def decode_pair(first, second, address):
     return rows
 
 
-# The second device of a pair is the farther from the spines, so that place goes to the column
-# whose select tracks are shorter across the column block.
+# The second column of a pair has its NAND and inverter farther from the spines, so that place
+# goes to the column whose select tracks are shorter across the column block.
 DECODE = [decode_pair("1", "0", "1"), decode_pair("3", "2", "0")]
 
 
@@ -1279,6 +1279,8 @@ for index in range(1, 17):
     lower, upper = TOP_NODES[index - 1], TOP_NODES[index]
     STRIPS.append((33.5, lower, upper) if index % 2 else (33.5, upper, lower))
 
+LONG_OFFSET = 0.2
+
 
 def strip_x(index):
     """Left edge of a strip. The long strips stand 0.2 um farther off, because the salicide block
@@ -1286,7 +1288,6 @@ def strip_x(index):
     return LADDER_RIGHT - 0.5 - index * STRIP - (LONG_OFFSET if STRIPS[index][0] > 6.0 else 0.0)
 
 
-LONG_OFFSET = 0.2
 for index, (length, bottom, top) in enumerate(STRIPS):
     resistor(strip_x(index), length, bottom, top)
 LADDER_LEFT = strip_x(len(STRIPS) - 1)
