@@ -242,6 +242,7 @@ class Placement:
         self.x = None
         self.far = False      # gate heads beyond the diffusions, away from the channel
         self.bridge = False   # terminals both joined beyond the row and stubbed to a track
+        self.joined = None    # y at which the gate poly meets the facing row's gate head
 
     @property
     def width(self):
@@ -372,6 +373,9 @@ def draw_placement(row, p):
     head = tall + 0.16
     half = max(p.l, 0.3) / 2
     for x, net in zip(gates, p.gates):
+        if p.joined is not None:
+            box(GATPOLY, x - p.l / 2, row.v(channel[0] - 0.18), x + p.l / 2, p.joined)
+            continue
         if p.far or net in row.far_nets:
             rect(GATPOLY, x - p.l / 2, -0.39, x + p.l / 2, channel[1] + 0.18)
             rect(GATPOLY, x - half, -0.39, x + half, -0.09)
@@ -461,8 +465,14 @@ def decode(items):
     return out
 
 
+def joins(placement):
+    """An NMOS inverter whose gate poly runs across the channel to the PMOS gate's head."""
+    placement.joins = True
+    return placement
+
+
 def decode_pair(first, second, address):
-    nmos = [finger("XNI" + first, flip=True), nand_n(int(first)), finger("XNI" + second, flip=True),
+    nmos = [joins(finger("XNI" + first, flip=True)), nand_n(int(first)), joins(finger("XNI" + second, flip=True)),
             nand_n(int(second)), finger("XNA" + address, flip=True)]
     pmos = [finger("XPI" + first, flip=True), nand_p(int(first)), finger("XPI" + second, flip=True),
             nand_p(int(second)), finger("XPA" + address, flip=True)]
@@ -611,7 +621,7 @@ def collect(row):
     for p in row.placements:
         found += [(net, p.x + 2 * k * p.pitch) for k, net in enumerate(p.terminals)
                   if net not in row.below_nets or p.bridge]
-        if not p.far:
+        if not p.far and not getattr(p, "joins", False):
             found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates) if net not in row.far_nets]
     rail = "VDD" if row.pmos else "VSS"
     left, right = row.left - 0.7, row.right + 0.7
@@ -1045,6 +1055,16 @@ for c in channels:
     for level, ty in zip(c.levels, c.tracks):
         for net in level:
             track_y.setdefault((c.index, net), []).append(ty)
+
+# The select inverters take SEL_N on one poly line across the channel, so that no SEL_N stub
+# runs up beside the SEL stub of their PMOS.
+for c in channels:
+    for p in c.a.placements:
+        if getattr(p, "joins", False):
+            partner = [q for q in c.b.placements if abs(q.x - p.x) < 1e-6 and q.gates == p.gates]
+            if len(partner) != 1:
+                raise SystemExit(f"no PMOS gate across the channel from {p.gates[0]}")
+            p.joined = c.b.v(max(partner[0].w, 0.3) + 0.24)
 
 for c in channels:
     for row in (c.a, c.b):
