@@ -472,9 +472,11 @@ def joins(placement):
 
 
 def decode_pair(first, second, address):
-    nmos = [joins(finger("XNI" + first, flip=True)), nand_n(int(first)), joins(finger("XNI" + second, flip=True)),
-            nand_n(int(second)), finger("XNA" + address, flip=True)]
-    pmos = [finger("XPI" + first, flip=True), nand_p(int(first)), finger("XPI" + second, flip=True),
+    # Each inverter's source faces the NAND on its right, so that SEL never stands beside the
+    # NAND's SEL_N output.
+    nmos = [joins(finger("XNI" + first)), joins(nand_n(int(first))), joins(finger("XNI" + second)),
+            joins(nand_n(int(second))), joins(finger("XNA" + address, flip=True))]
+    pmos = [finger("XPI" + first), nand_p(int(first)), finger("XPI" + second),
             nand_p(int(second)), finger("XPA" + address, flip=True)]
     # taps at the left end only, clear of the select spines
     rows = Row(False, decode(nmos), True), Row(True, decode(pmos), False)
@@ -483,9 +485,10 @@ def decode_pair(first, second, address):
     return rows
 
 
-# The second column of a pair has its NAND and inverter farther from the spines, so that place
-# goes to the column whose select tracks are shorter across the column block.
-DECODE = [decode_pair("1", "0", "1"), decode_pair("3", "2", "0")]
+# The second column of a pair has its NAND and inverter farther from the spines. The lower pair,
+# whose SEL_N spines climb past the upper one, gives that place to column 0, whose tracks across
+# the column block are the shortest, and the upper pair to column 3, whose SEL_N spine is short.
+DECODE = [decode_pair("1", "0", "1"), decode_pair("2", "3", "0")]
 
 
 # ------------------------------------------------------------------------------
@@ -587,10 +590,10 @@ COLUMNS = [
 
 # Column channels, bottom to top. DL and DLB sit at the same distance from their rows, each
 # between two rail tracks, and the selects cross between them. The SEL_N tracks keep an empty
-# track between each other, and the two shortest stand beside the VDD shields.
+# track between each other.
 COLUMN_LEVELS = [
     [["VSS"], ["DL"], ["VSS"], ["SEL0"], ["SEL1"], ["SEL2"], ["SEL3"], ["VSS"], ["DLB"], ["VSS"]],
-    [["VDD"], ["DL"], ["VDD"], ["SEL_N0"], [], ["SEL_N2"], [], ["SEL_N3"], [], ["SEL_N1"], ["VDD"], ["DLB"], ["VDD"]],
+    [["VDD"], ["DL"], ["VDD"], ["SEL_N2"], [], ["SEL_N0"], [], ["SEL_N3"], [], ["SEL_N1"], ["VDD"], ["DLB"], ["VDD"]],
     [["VDD"], ["PRE_N"]],   # PRE_N beside the equaliser row, which needs no VDD track
 ]
 
