@@ -466,7 +466,7 @@ def decode(items):
 
 
 def joins(placement):
-    """An NMOS inverter whose gate poly runs across the channel to the PMOS gate's head."""
+    """NMOS gates whose poly runs across the channel to the heads of the PMOS gates facing them."""
     placement.joins = True
     return placement
 
@@ -1059,8 +1059,8 @@ for c in channels:
         for net in level:
             track_y.setdefault((c.index, net), []).append(ty)
 
-# The select inverters take SEL_N on one poly line across the channel, so that no SEL_N stub
-# runs up beside the SEL stub of their PMOS.
+# The decode's NMOS gates meet their PMOS gates on poly across the channel, so that SEL_N at
+# each inverter and every NAND input need a stub from the PMOS row only.
 for c in channels:
     for p in c.a.placements:
         if getattr(p, "joins", False):
