@@ -95,43 +95,45 @@ decision at any of the five corners in the same run. The sign-off labels the sli
 "schematic" because every other cell of the slice is simulated from its netlist; the core in their
 netlists is the extraction.
 
-The next table gives the wiring of the drawn core against the targets of the architecture's
-budget, from `make pairs` on the drawing of commit dd38980 (extracted). The drawing before the
-select decode was moved (commit 02200ba) held 469.6 fF on 2,998 um2 with SEL_N lines of up to
-17.1 fF, the compact core before the sense amplifier was redrawn (commit 7b7ecab) 483.6 fF on 3,062 um2, and the
+The next table gives the wiring of the drawn core against the targets of the architecture's budget,
+from `make pairs` on the drawing of commit 10871e6 (extracted). The drawing before the select
+decode was moved (commit 02200ba) held 469.6 fF on 2,998 um2 with SEL_N lines of up to 17.1 fF, the
+compact core before the sense amplifier was redrawn (commit 7b7ecab) 483.6 fF on 3,062 um2, and the
 first drawing 836 fF on 5,762 um2.
 
 | Figure | Target | Extracted |
 |---|---|---|
-| Wiring in all | 350 fF max | 440.7 fF |
+| Wiring in all | 350 fF max | 439.5 fF |
 | Each latch node (OUTL, OUTR) | 8 fF max | 18.2 and 18.1 fF |
-| Each column select SEL0 to SEL3 | 10 fF max | 8.0 to 9.8 fF |
-| Each column select SEL_N0 to SEL_N3 | 10 fF max | 9.8 to 11.3 fF |
+| Each column select SEL0 to SEL3 | 10 fF max | 6.8 to 8.6 fF |
+| Each column select SEL_N0 to SEL_N3 | 10 fF max | 8.5 to 9.7 fF |
 | PRE_N | 20 fF max | 18.6 fF |
 | Each bitline inside the core | 6 fF max | 4.8 to 5.5 fF |
 | Any bitline to one switching net | 0.5 fF max | 0.07 fF |
 | DL's less DLB's coupling to one switching net | 0.04 fF max | 0.033 fF |
-| Each pass-gate tap (VGL, VGR) to all switching nets | 1 fF max | 1.07 and 1.46 fF |
+| Each pass-gate tap (VGL, VGR) to all switching nets | 1 fF max | 1.08 and 1.46 fF |
 | VGL to VGR | 1 fF max | 0.41 fF |
 | Area (bounding box) | 3,000 um2 max | 2,891 um2 |
 
-The total, the latch nodes, SEL_N0 to SEL_N2 and the taps stay above their targets. The two
-decode pairs stand beside the column channels, the lower one (columns 1 and 0) beside the SEL
-channel and the upper one (columns 3 and 2) just below the SEL_N channel. Each pair's SEL tracks
-lie nearest its NMOS row and its SEL_N tracks nearest its PMOS row, and the SEL_N tracks of the
-column block keep an empty track between each other. The SEL_N lines of the lower pair still
-climb about 11 um to their channel, and each SEL_N line couples 2.1 to 2.4 fF to its own SEL line.
-The ladder strips stand on a 0.8 um pitch, and the room this frees holds the lines under the block
-on twice the Metal3 pitch and each VDD spine almost two spine pitches off its VSS spine.
-The latch nodes now couple 1.2 fF to each other, against 12.2 fF before: each latch row
-has in its channel only the stubs of the node whose track is nearer to it, and takes the other
-node out beyond the row, and the nodes rise on Metal5 with VDD between them. The pass gates and
-the tap selectors reach VGL and VGR beyond their rows too. Of the taps' coupling to switching nets,
-0.36 fF is to the latch node at the pass device's drain, and the rest is spread over many nets
-below 0.12 fF each. DL and DLB match within 0.09 % in total capacitance, the latch nodes within
-0.47 % and NL and NR within 0.07 %. SETN is 11.6 % heavier than RSTN (22.7 against 20.2 fF),
-because SETN also reaches the DOUT pull-up. The bitline pairs match within 0.5 to 2.8 %, because
-each bitline has its own column's data-line stub beside it on one side only.
+The total, the latch nodes and the taps stay above their targets. The two decode pairs stand beside
+the column channels, the lower one (columns 1 and 0) beside the SEL channel and the upper one
+(columns 2 and 3) just below the SEL_N channel. Each pair's SEL tracks lie nearest its NMOS row and
+its SEL_N tracks nearest its PMOS row. The decode's NMOS gates meet their PMOS gates on poly across
+the channel, so that only the PMOS row has stubs to the address tracks and to SEL_N at the
+inverters, and each select inverter has its source towards the NAND beside it. The SEL_N tracks of
+the column block keep an empty track between each other. The ladder strips stand on a 0.8 um pitch,
+and the room this frees holds the lines under the block on twice the Metal3 pitch and each VDD
+spine almost two spine pitches off its VSS spine.
+
+The latch nodes now couple 1.2 fF to each other, against 12.2 fF before: each latch row has in its
+channel only the stubs of the node whose track is nearer to it, and takes the other node out beyond
+the row, and the nodes rise on Metal5 with VDD between them. The pass gates and the tap selectors
+reach VGL and VGR beyond their rows too. Of the taps' coupling to switching nets, 0.36 fF is to the
+latch node at the pass device's drain, and the rest is spread over many nets below 0.12 fF each. DL
+and DLB match within 0.09 % in total capacitance, the latch nodes within 0.47 % and NL and NR
+within 0.07 %. SETN is 11.6 % heavier than RSTN (22.7 against 20.2 fF), because SETN also reaches
+the DOUT pull-up. The bitline pairs match within 0.5 to 2.8 %, because each bitline has its own
+column's data-line stub beside it on one side only.
 
 On this drawing the march at ss_cold (`signoff sim signoff/sahrix.toml march --corner ss_cold`,
 extracted core) made no bit error, with 1.98 ns of access, 101.3 mV as the least and 127.3 mV as
