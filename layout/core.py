@@ -242,7 +242,8 @@ class Placement:
         self.x = None
         self.far = False      # gate heads beyond the diffusions, away from the channel
         self.bridge = False   # terminals both joined beyond the row and stubbed to a track
-        self.joined = None    # y at which the gate poly meets the facing row's gate head
+        self.joins = False    # gate poly across the channel to the facing row's gate heads
+        self.joined = None    # y at which that poly meets them
 
     @property
     def width(self):
@@ -465,7 +466,7 @@ def decode(items):
     return out
 
 
-def joins(placement):
+def crossing(placement):
     """NMOS gates whose poly runs across the channel to the heads of the PMOS gates facing them."""
     placement.joins = True
     return placement
@@ -474,8 +475,8 @@ def joins(placement):
 def decode_pair(first, second, address):
     # Each inverter's source faces the NAND on its right, so that SEL never stands beside the
     # NAND's SEL_N output.
-    nmos = [joins(finger("XNI" + first)), joins(nand_n(int(first))), joins(finger("XNI" + second)),
-            joins(nand_n(int(second))), joins(finger("XNA" + address, flip=True))]
+    nmos = [crossing(finger("XNI" + first)), crossing(nand_n(int(first))), crossing(finger("XNI" + second)),
+            crossing(nand_n(int(second))), crossing(finger("XNA" + address, flip=True))]
     pmos = [finger("XPI" + first), nand_p(int(first)), finger("XPI" + second),
             nand_p(int(second)), finger("XPA" + address, flip=True)]
     # taps at the left end only, clear of the select spines
@@ -624,7 +625,7 @@ def collect(row):
     for p in row.placements:
         found += [(net, p.x + 2 * k * p.pitch) for k, net in enumerate(p.terminals)
                   if net not in row.below_nets or p.bridge]
-        if not p.far and not getattr(p, "joins", False):
+        if not p.far and not p.joins:
             found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates) if net not in row.far_nets]
     rail = "VDD" if row.pmos else "VSS"
     left, right = row.left - 0.7, row.right + 0.7
@@ -1063,7 +1064,7 @@ for c in channels:
 # each inverter and every NAND input need a stub from the PMOS row only.
 for c in channels:
     for p in c.a.placements:
-        if getattr(p, "joins", False):
+        if p.joins:
             partner = [q for q in c.b.placements if abs(q.x - p.x) < 1e-6 and q.gates == p.gates]
             if len(partner) != 1:
                 raise SystemExit(f"no PMOS gate across the channel from {p.gates[0]}")
