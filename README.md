@@ -136,9 +136,10 @@ the DOUT pull-up. The bitline pairs match within 0.5 to 2.8 %, because each bitl
 column's data-line stub beside it on one side only.
 
 On this drawing the march at ss_cold (`signoff sim signoff/sahrix.toml march --corner ss_cold`,
-extracted core) made no bit error, with 1.98 ns of access, 101.3 mV as the least and 127.3 mV as
-the largest differential at SAE, and the core bench `core_read` at ss_cold made no wrong
-decision.
+extracted core) made no bit error, with 1.98 ns of access, 100.8 mV as the least and 128.8 mV as
+the largest differential at SAE, and the core bench `core_read` at ss_cold read all four columns
+without a wrong decision (63.6 to 64.3 mV at SAE). Before the decode was moved (commit 94e8903)
+the same march gave 1.98 ns, 101.3 mV and 127.3 mV.
 
 The next table compares the read at tt of the first drawn core with that of the compact core. The
 first row's march and power figures come from `signoff sim` of the march and power benches on
