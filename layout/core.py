@@ -177,7 +177,7 @@ TRACK    = 0.52   # Metal3 tracks of a channel
 SPINE    = 0.48   # Metal4 spines
 COLUMN   = 2.60   # bitcell column
 AXIS     = 2 * COLUMN   # axis of the column block and the sense amplifier
-STRIP    = 1.00   # ladder resistor strips
+STRIP    = 0.80   # ladder resistor strips
 
 cell = gdstk.Cell("core")
 
@@ -242,6 +242,8 @@ class Placement:
         self.x = None
         self.far = False      # gate heads beyond the diffusions, away from the channel
         self.bridge = False   # terminals both joined beyond the row and stubbed to a track
+        self.joins = False    # gate poly across the channel to the facing row's gate heads
+        self.joined = None    # y at which that poly meets them
 
     @property
     def width(self):
@@ -372,6 +374,9 @@ def draw_placement(row, p):
     head = tall + 0.16
     half = max(p.l, 0.3) / 2
     for x, net in zip(gates, p.gates):
+        if p.joined is not None:
+            box(GATPOLY, x - p.l / 2, row.v(channel[0] - 0.18), x + p.l / 2, p.joined)
+            continue
         if p.far or net in row.far_nets:
             rect(GATPOLY, x - p.l / 2, -0.39, x + p.l / 2, channel[1] + 0.18)
             rect(GATPOLY, x - half, -0.39, x + half, -0.09)
@@ -441,8 +446,12 @@ def nand_p(c):
     return stack([f"XPS{n}C", f"XPS{n}B", f"XPS{n}A"], ["VDD", "SEL_N" + n, "VDD", "SEL_N" + n])
 
 
-# select spines between the decode and the columns, outside the reach of any bitline
-ZONE = [round(-3.7 - SPINE * k, 3) for k in range(8)]
+# select spines between the decode and the columns, outside the reach of any bitline, listed
+# from the columns outward
+# The SEL_N spines of the lower decode pair run up past the upper pair, so SEL0 and SEL1 stand
+# between them rather than beside SEL_N0 and SEL_N1 over their whole length.
+ZONE_NETS = ["SEL_N0", "SEL0", "SEL1", "SEL_N1", "SEL_N2", "SEL2", "SEL_N3", "SEL3"]
+ZONE = [round(-3.7 - SPINE * k, 3) for k in range(len(ZONE_NETS))]
 DECODE_RIGHT = ZONE[-1] - 0.9
 
 
@@ -457,10 +466,18 @@ def decode(items):
     return out
 
 
+def crossing(placement):
+    """NMOS gates whose poly runs across the channel to the heads of the PMOS gates facing them."""
+    placement.joins = True
+    return placement
+
+
 def decode_pair(first, second, address):
-    nmos = [finger("XNI" + first, flip=True), nand_n(int(first)), finger("XNI" + second, flip=True),
-            nand_n(int(second)), finger("XNA" + address, flip=True)]
-    pmos = [finger("XPI" + first, flip=True), nand_p(int(first)), finger("XPI" + second, flip=True),
+    # Each inverter's source faces the NAND on its right, so that SEL never stands beside the
+    # NAND's SEL_N output.
+    nmos = [crossing(finger("XNI" + first)), crossing(nand_n(int(first))), crossing(finger("XNI" + second)),
+            crossing(nand_n(int(second))), crossing(finger("XNA" + address, flip=True))]
+    pmos = [finger("XPI" + first), nand_p(int(first)), finger("XPI" + second),
             nand_p(int(second)), finger("XPA" + address, flip=True)]
     # taps at the left end only, clear of the select spines
     rows = Row(False, decode(nmos), True), Row(True, decode(pmos), False)
@@ -469,7 +486,10 @@ def decode_pair(first, second, address):
     return rows
 
 
-DECODE = [decode_pair("0", "1", "1"), decode_pair("3", "2", "0")]
+# The second column of a pair has its NAND and inverter farther from the spines. The lower pair,
+# whose SEL_N spines climb past the upper one, gives that place to column 0, whose tracks across
+# the column block are the shortest, and the upper pair to column 3, whose SEL_N spine is short.
+DECODE = [decode_pair("1", "0", "1"), decode_pair("2", "3", "0")]
 
 
 # ------------------------------------------------------------------------------
@@ -570,11 +590,12 @@ COLUMNS = [
 ]
 
 # Column channels, bottom to top. DL and DLB sit at the same distance from their rows, each
-# between two rail tracks, and the selects cross between them.
+# between two rail tracks, and the selects cross between them. The SEL_N tracks keep an empty
+# track between each other.
 COLUMN_LEVELS = [
     [["VSS"], ["DL"], ["VSS"], ["SEL0"], ["SEL1"], ["SEL2"], ["SEL3"], ["VSS"], ["DLB"], ["VSS"]],
-    [["VDD"], ["DL"], ["VDD"], ["SEL_N0"], ["SEL_N1"], ["SEL_N2"], ["SEL_N3"], ["VDD"], ["DLB"], ["VDD"]],
-    [["VDD"], ["PRE_N"], ["VDD"]],
+    [["VDD"], ["DL"], ["VDD"], ["SEL_N2"], [], ["SEL_N0"], [], ["SEL_N3"], [], ["SEL_N1"], ["VDD"], ["DLB"], ["VDD"]],
+    [["VDD"], ["PRE_N"]],   # PRE_N beside the equaliser row, which needs no VDD track
 ]
 
 # ------------------------------------------------------------------------------
@@ -604,7 +625,7 @@ def collect(row):
     for p in row.placements:
         found += [(net, p.x + 2 * k * p.pitch) for k, net in enumerate(p.terminals)
                   if net not in row.below_nets or p.bridge]
-        if not p.far:
+        if not p.far and not p.joins:
             found += [(net, p.x + (2 * k + 1) * p.pitch) for k, net in enumerate(p.gates) if net not in row.far_nets]
     rail = "VDD" if row.pmos else "VSS"
     left, right = row.left - 0.7, row.right + 0.7
@@ -623,6 +644,30 @@ def collect(row):
 SHIELDED = {"OUTL", "RSTN"}
 shielded = SHIELDED | {MIRROR[net] for net in SHIELDED}
 SANDWICH_ORDER = ["QB", "RSTN", "NL", "OUTL", "PL", "DL", "VGL"]
+
+
+def select_rank(net):
+    return 2 if net.startswith("SEL_N") else 0 if net.startswith("SEL") else 1
+
+
+def decode_levels(channel):
+    """SEL tracks lowest and SEL_N highest, towards their column channels, the address lines between."""
+    levels = []
+    for rank in range(3):
+        mine = []
+        nets = [net for net in channel.nets if net not in RAILS and select_rank(net) == rank]
+        for net in sorted(nets, key=lambda n: (-(channel.extent(n)[1] - channel.extent(n)[0]), n)):
+            for level in mine:
+                if all(not overlaps(channel.extent(net), channel.extent(other)) for other in level):
+                    level.append(net)
+                    break
+            else:
+                mine.append([net])
+        levels.append(mine)
+    selects, address, inverted = levels
+    # one address line between the two SEL_N tracks
+    inverted = inverted[:1] + address[-1:] + inverted[1:]
+    return [["VSS"]] + selects + address[:-1] + inverted + [["VDD"]]
 
 
 class Clash(Exception):
@@ -653,6 +698,11 @@ class Channel:
         return left, right
 
     def pack(self):
+        if self.index >= FIRST_DECODE:
+            self.levels = decode_levels(self)
+            self.sandwiched = set()
+            self.lift()
+            return
         if self.fixed:
             listed = {net for level in self.fixed for net in level}
             if listed != set(self.nets):
@@ -777,23 +827,24 @@ FIXED = {"DL": [AXIS - 1.3], "DLB": [AXIS + 1.3], "PRE_N": [AXIS + 6.3],
 # The latch nodes and the taps rise on Metal5, above their own Metal4 column, and VDD on Metal4
 # and Metal5 runs between the latch nodes.
 RAISED = {"OUTL", "OUTR", "VGL", "VGR"}
-for column in range(4):
-    FIXED["SEL_N%d" % column] = [ZONE[2 * column]]
-    FIXED["SEL%d" % column] = [ZONE[2 * column + 1]]
+for net, x in zip(ZONE_NETS, ZONE):
+    FIXED[net] = [x]
 
 block_right = max(row.right for c in MAIN for row in (c.a, c.b)) + 0.7
 sa_left = min(row.left for c in channels[:len(SA)] for row in (c.a, c.b)) - 0.7
 decode_left = min(row.left for c in channels[FIRST_DECODE:] for row in (c.a, c.b)) - 0.7
 
 # Rails: spines at both sides of the main block and at the left of the decode, which joins the
-# left spines of the sense amplifier on Metal3 lines over the ladder.
+# left spines of the sense amplifier on Metal3 lines over the ladder. Each VDD spine stands 0.86
+# to 0.96 um off its VSS spine, to cut rail-to-rail coupling. At the right and at the decode
+# that took 8.1 fF off the wiring in all (make pairs, extracted, commit 967f129 against d03089f).
 DECODE_CHANNELS = list(range(FIRST_DECODE, len(channels)))
 RAIL_SPINES = [("VSS", round(block_right + 0.6, 3), list(range(FIRST_DECODE))),
-               ("VDD", round(block_right + 1.08, 3), list(range(FIRST_DECODE))),
+               ("VDD", round(block_right + 1.46, 3), list(range(FIRST_DECODE))),
                ("VSS", round(sa_left - 0.6, 3), list(range(len(SA)))),
-               ("VDD", round(sa_left - 1.08, 3), list(range(len(SA)))),
+               ("VDD", round(sa_left - 1.56, 3), list(range(len(SA)))),
                ("VSS", round(decode_left - 0.6, 3), DECODE_CHANNELS),
-               ("VDD", round(decode_left - 1.08, 3), DECODE_CHANNELS)]
+               ("VDD", round(decode_left - 1.56, 3), DECODE_CHANNELS)]
 
 # VDD at the axis over the pass channel, under the Metal5 VDD line between the latch nodes
 LATCH_CHANNELS = [index for index, c in enumerate(channels[:len(SA)]) if "OUTL" in c.nets]
@@ -803,7 +854,6 @@ SHIELDS = [(AXIS, LATCH_CHANNELS[-1:])]
 DATA_SHIELDS = [round(AXIS - 7 * SPINE, 3), round(AXIS + 7 * SPINE, 3)]
 RAIL_SPINES += [("VDD", round(x, 3), served) for x, served in SHIELDS]
 RAIL_SPINES += [("VDD", x, LATCH_CHANNELS[-1:]) for x in DATA_SHIELDS]
-assert ZONE[0] <= RAIL_SPINES[3][1] - SPINE, "select spines run into the rails of the sense amplifier"
 
 
 def rail_spines(net, index):
@@ -840,8 +890,8 @@ for net, xs in FIXED.items():
 assert claim("SAE", AXIS, min(spread["SAE"]), LATCH)
 
 # VF and VC reach the selectors from the ladder on spines of their own
-LADDER_RIGHT = round(sa_left - 2.2, 3)
-for net, x in (("VF", sa_left - 1.56), ("VC", sa_left - 2.04)):
+LADDER_RIGHT = round(sa_left - 2.68, 3)
+for net, x in (("VF", sa_left - 2.04), ("VC", sa_left - 2.52)):
     assert claim(net, round(x, 3), 0, 0), net
 
 grid = [round(AXIS + k * SPINE, 3) for k in range(-60, 40)]
@@ -981,19 +1031,24 @@ def zone_clashes():
 stack_up(MAIN, 0.0)
 
 # The decode sits above the ladder beside the column block, at the height that keeps its select
-# tracks apart from those of the columns where both run into the select spines, with the spines
-# as short as that allows.
+# tracks apart from those of the columns where both run into the select spines, with the longest
+# select run as short as that allows.
 column_y = {net: ty for c in channels[len(SA):FIRST_DECODE] for level, ty in zip(c.levels, c.tracks)
             for net in level if net in FIXED}
+# the horizontal run of each select, from its leftmost decode stub to its last column
+across = {net: max(c.extent(net)[1] for c in channels[len(SA):FIRST_DECODE] if net in c.nets)
+          - min(d.extent(net)[0] for d in channels[FIRST_DECODE:] if net in d.nets)
+          for net in ZONE_NETS}
 best = None
-for step in range(600):
+for step in range(2500):
     decode_y = round(DECODE_Y + 0.02 * step, 3)
     stack_up(channels[FIRST_DECODE:], decode_y)
     if channels[-1].b.y > top_of_columns() or zone_clashes():
         continue
-    length = sum(abs(ty - column_y[net]) for d in channels[FIRST_DECODE:]
-                 for level, ty in zip(d.levels, d.tracks) for net in level if net in column_y)
-    if best is None or length < best[0] - 1e-6:
+    runs = [abs(ty - column_y[net]) + across[net] for d in channels[FIRST_DECODE:]
+            for level, ty in zip(d.levels, d.tracks) for net in level if net in across]
+    length = (round(max(runs), 3), sum(runs))
+    if best is None or length < best[0]:
         best = (length, decode_y)
 if best is None:
     raise SystemExit("no height for the decode")
@@ -1004,6 +1059,16 @@ for c in channels:
     for level, ty in zip(c.levels, c.tracks):
         for net in level:
             track_y.setdefault((c.index, net), []).append(ty)
+
+# The decode's NMOS gates meet their PMOS gates on poly across the channel, so that SEL_N at
+# each inverter and every NAND input need a stub from the PMOS row only.
+for c in channels:
+    for p in c.a.placements:
+        if p.joins:
+            partner = [q for q in c.b.placements if abs(q.x - p.x) < 1e-6 and q.gates == p.gates]
+            if len(partner) != 1:
+                raise SystemExit(f"no PMOS gate across the channel from {p.gates[0]}")
+            p.joined = c.b.v(max(partner[0].w, 0.3) + 0.24)
 
 for c in channels:
     for row in (c.a, c.b):
@@ -1237,9 +1302,19 @@ STRIPS = [(6.0, "VSS", "NF"), (6.0, "VF", "NF"), (6.0, "VF", "NC"), (6.0, "VC", 
 for index in range(1, 17):
     lower, upper = TOP_NODES[index - 1], TOP_NODES[index]
     STRIPS.append((33.5, lower, upper) if index % 2 else (33.5, upper, lower))
+
+LONG_OFFSET = 0.2
+
+
+def strip_x(index):
+    """Left edge of a strip. The long strips stand 0.2 um farther off, because the salicide block
+    of a long strip runs on past the upper contacts of the short strip beside it."""
+    return LADDER_RIGHT - 0.5 - index * STRIP - (LONG_OFFSET if STRIPS[index][0] > 6.0 else 0.0)
+
+
 for index, (length, bottom, top) in enumerate(STRIPS):
-    resistor(LADDER_RIGHT - 0.5 - index * STRIP, length, bottom, top)
-LADDER_LEFT = LADDER_RIGHT - 0.5 - (len(STRIPS) - 1) * STRIP
+    resistor(strip_x(index), length, bottom, top)
+LADDER_LEFT = strip_x(len(STRIPS) - 1)
 
 joins = {}
 for net, x, hy in heads:
@@ -1249,7 +1324,9 @@ for (net, hy), xs in joins.items():
         box(METAL1, min(xs) - 0.23, hy - 0.15, max(xs) + 0.23, hy + 0.15)
 
 # ladder ends and taps to Metal3 lines under the block, each to its spine
-UNDER = {"VSS": -0.5, "VF": -0.91, "VGL": -1.32, "VC": -1.73, "VGR": -2.14, "VDD": -2.55}
+# The lines stand on twice the Metal3 pitch, because at the pitch they coupled VF to VSS and VC
+# to VF by 7.2 and 5.3 fF (make pairs, extracted, on the drawing of commit 967f129).
+UNDER = {"VSS": -0.5, "VF": -1.32, "VGL": -2.14, "VC": -2.96, "VGR": -3.78, "VDD": -4.6}
 under_ends = {net: [] for net in UNDER}
 for net in ("VSS", "VF", "VC", "VDD"):
     x = max(hx for n, hx, hy in heads if n == net and hy < LADDER_Y)
