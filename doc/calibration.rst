@@ -317,6 +317,9 @@ latch channel every decision arrives with at least 0.46 ns to spare against the 
 calibration enlarges no offset by more than 0.16 mV. The uncalibrated spread changed with the
 drawing because ngspice draws the mismatch of the extraction's devices in the order in which the
 netlist lists them, so each seed is a new instance. The offset run took 101 CPU-minutes a corner.
+On the drawing with the select decode moved, the clean-clone ``.ci/run`` of commit d304b57 gives a
+ratio of 0.482 at ss_cold (5.58 and 2.69 mV) and 0.402 at tt, a largest calibrated offset of
+6.52 mV, a largest growth of 0.162 mV and decisions 1.81 to 1.95 ns after CLK at ss_cold.
 
 4. Coarse step in both timings
 ------------------------------

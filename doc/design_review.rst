@@ -353,3 +353,9 @@ The clean-clone ``.ci/run`` of commit 7fa8c47, the first on the compact core wit
 latch and the calibration window, took 2,549 s on 8 cores with no other run on the machine, of which
 the slice's spec check took 2,448 s. Its 80 offset samples ran 16 to 26 simulations each at ss_cold
 and 14 to 22 at tt. The time of each bench in CPU-minutes was not taken from that run.
+
+The clean-clone ``.ci/run`` of commit d304b57, with the latch channel redrawn and the select decode
+moved, took 2,230 s on 8 cores with no other run on the machine, of which the slice's spec check
+took 2,126 s. The shell's ``time`` gave 280 min of user CPU time for the whole run, above the
+150 CPU-minutes that a 2-core machine allows. The time of each bench in CPU-minutes was not taken
+from that run.
