@@ -85,7 +85,8 @@ commit 7fa8c47 calibration then enlarged 5 ss_cold offsets by more than 0.5 mV (
 (`doc/calibration.rst`, `doc/failures.rst`). The balanced latch pulls SETN and RSTN low together
 in no read of any instance. The same seeds give other instances on each drawing, because the
 extraction lists its devices in another order: on commit 8323a95, before the select decode was
-moved, the ratio of row 4 was 0.523.
+moved, the ratio of row 4 was 0.523. On that commit the VC step in calibration reads agrees with
+that in reads within 4.8 % (`make vc-step`, `doc/calibration.rst`).
 
 The power bench of the clean-clone `.ci/run` of commit d304b57 gives 156.3 uA at tt (130 uA max,
 open), 1,048 fJ a read and 827 fJ a write. The charge meter (`make charge` on commit 5f9662c, the
