@@ -296,7 +296,7 @@ class Bench:
         return values["dout_end"] > self.vdd / 2, 1000 * values["dv_sae"]
 
     def window_read(self, dv_mv, code):
-        """A calibration read at dv_mv on the data lines: (OUTL above OUTR as SAE falls, V(DL)-V(DLB) at SAE in mV).
+        """A calibration read at dv_mv on the data lines: (OUTL above OUTR as SAE falls, DL - DLB at SAE in mV).
 
         The latch's own direction is the decision. DOUT as CLK falls would count a read that has
         not resolved in the window as the state DOUT had before it, and put the trip point off the
