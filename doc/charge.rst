@@ -162,8 +162,9 @@ still 25 % above the 650 fC that the supply-current limit allows. The control (3
 5. Redrawn latch channel
 ------------------------
 
-The tables below come from ``make charge`` on commit 5f9662c, whose circuits are those of commit
-8323a95, the sense amplifier with the latch nodes on separate tracks behind rails.
+The tables below come from ``make charge`` on commit 5f9662c, with the extracted core. Its circuits
+are those of commit 8323a95, the sense amplifier with the latch nodes on separate tracks behind
+rails.
 
 Charge a cycle in fC at tt:
 
