@@ -733,10 +733,14 @@ def test_latch_split_order_gives_the_sign():
     assert measure.latch_split_v(latch_wave(), "outr", "outl", VDD, 0.0) == pytest.approx(0.8)
 
 
-def test_latch_split_is_taken_on_the_falling_edge():
-    # On SAE's rising edge, at 0.5 ns, the nodes are still equal.
-    wave = latch_wave()
-    assert abs(measure.latch_split_v(wave, "outl", "outr", VDD, 0.0)) > 0.5
+def test_latch_split_skips_a_fall_before_the_start():
+    # SAE glitches low at 1.5 ns, as during the supply ramp, while OUTL still leads.
+    time = np.array([0.0, 1.0, 1.5, 2.0, 3.0, 4.0]) * 1e-9
+    wave = Wave({"time": time, "sae": np.array([0.0, 1.2, 0.0, 1.2, 1.2, 0.0]),
+                 "outl": np.array([1.2, 1.2, 1.0, 0.9, 0.2, 0.2]),
+                 "outr": np.array([1.2, 1.2, 0.9, 1.0, 1.0, 1.0])})
+    assert measure.latch_split_v(wave, "outl", "outr", VDD, 0.0) > 0
+    assert measure.latch_split_v(wave, "outl", "outr", VDD, 1.8e-9) == pytest.approx(-0.8)
 
 
 def test_latch_split_without_an_sae_fall_fails():
