@@ -358,4 +358,5 @@ The clean-clone ``.ci/run`` of commit d304b57, with the latch channel redrawn an
 moved, took 2,230 s on 8 cores with no other run on the machine, of which the slice's spec check
 took 2,126 s. The shell's ``time`` gave 280 min of user CPU time for the whole run, above the
 150 CPU-minutes that a 2-core machine allows. The time of each bench in CPU-minutes was not taken
-from that run.
+from that run. The run was repeated on commit d5a1b08, which changes one test and docs only:
+2,387 s and 301 min of user CPU time, with the same verdicts and figures.
