@@ -6,8 +6,8 @@
 * clock buffer
 XNCB     CLKB   CLK    VSS    VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XPCB     CLKB   CLK    VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNCI     CLKI   CLKB   VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XPCI     CLKI   CLKB   VDD    VDD  sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ CLKI: three gates
+XNCI     CLKI   CLKB   VSS    VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XPCI     CLKI   CLKB   VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ CLKI: two gates of the PREN NOR
 
 * cycle active: CLK high with CE, never in calibration
 * A calibration read runs no dummy path, wordline, column select or write enable. The NMOS
@@ -33,56 +33,43 @@ XPWEFB   WEF    CAL    WEF_M  VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad
 XNWFI    WEFB   WEF    VSS    VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XPWFI    WEFB   WEF    VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* dummy wordline enable, a scaled copy of the WLEN gate and its load, then the window trim
-* The copy drives half of WLEN's load with half of its driver, to save supply current.
-* DWLEN starts the dummy path and ends the wordline pulse, so a delay here moves the wordline's
-* fall, CSEL_EN's fall and SAE together. On the extracted core the bare copy left a 0.1 ns
-* wordline pulse at tt and about 30 mV at SAE. The gate capacitor on DENN slows its fall and is
-* the trim of the window, set for 70 to 90 mV at the weakest corner of the march. A MOS gate
-* rather than a wire estimate, so that it tracks the oxide.
-XNDENA   DENN   ACT    DEN_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as the WLEN NAND3
-XNDENB   DEN_M  VDD    DEN_K  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNDENC   DEN_K  VDD    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XPDENA   DENN   ACT    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPDENB   DENN   VDD    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XPDENC   DENN   VDD    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNDCT    VSS    DENN   VSS    VSS  sg13_lv_nmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ window trim
-XNDEN    DWLEN  DENN   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPDEN    DWLEN  DENN   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ the WLEN driver at half
-XNDENL   VSS    DWLEN  VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ one more predecoder NAND3 input
-XPDENL   VDD    DWLEN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* dummy wordline enable, a small copy of the WLEN gate, then the window delay
+* DWLEN starts the dummy path and ends the read wordline, so a delay here moves the wordline's
+* fall, CSEL_EN's fall and SAE together. The delay is four small inverters at 0.19 um, set for
+* about 85 mV at SAE at the weakest corner of the march. It replaced a gate capacitor on DENN,
+* which took about 20 fC a cycle and drove the DWLEN inverter with a slow edge.
+XNDENA   DENN   ACT    DEN_M  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as the WLEN NAND3, smaller
+XNDENB   DEN_M  VDD    DEN_K  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDENC   DEN_K  VDD    VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPDENA   DENN   ACT    VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDD1    DEND1  DENN   VSS    VSS  sg13_lv_nmos w=0.3u l=0.19u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPDD1    DEND1  DENN   VDD    VDD  sg13_lv_pmos w=0.3u l=0.19u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDD2    DEND2  DEND1  VSS    VSS  sg13_lv_nmos w=0.3u l=0.19u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPDD2    DEND2  DEND1  VDD    VDD  sg13_lv_pmos w=0.3u l=0.19u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDD3    DEND3  DEND2  VSS    VSS  sg13_lv_nmos w=0.3u l=0.19u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPDD3    DEND3  DEND2  VDD    VDD  sg13_lv_pmos w=0.3u l=0.19u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDD4    DEND4  DEND3  VSS    VSS  sg13_lv_nmos w=0.3u l=0.19u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPDD4    DEND4  DEND3  VDD    VDD  sg13_lv_pmos w=0.3u l=0.19u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDEN    DWLEN  DEND4  VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPDEN    DWLEN  DEND4  VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ the WLEN driver at a quarter
 
-* dummy predecoder, a copy of one rowdec predecoder, its inverter and line at half
-XNDPDA   DPDN   DWLEN  DPD_M  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the rowdec predecoder NAND3
-XNDPDB   DPD_M  VDD    DPD_K  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XNDPDC   DPD_K  VDD    VSS    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPDPDA   DPDN   DWLEN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPDPDB   DPDN   VDD    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPDPDC   DPDN   VDD    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNDPD    DPRE   DPDN   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPDPD    DPRE   DPDN   VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ the predecoder inverter at half
-XNDPDL   VSS    DPRE   VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ one more row NAND2 input
-XPDPDL   VDD    DPRE   VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCDP     DPRE   VSS    cparasitic c=2f  $ dummy predecoder line
+* dummy predecoder, one rowdec predecoder and its inverter at a quarter, with a quarter of its line
+XNDPDA   DPDN   DWLEN  DPD_M  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDPDB   DPD_M  VDD    DPD_K  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDPDC   DPD_K  VDD    VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPDPDA   DPDN   DWLEN  VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDPD    DPRE   DPDN   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPDPD    DPRE   DPDN   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCDP     DPRE   VSS    cparasitic c=1f
 
 * dummy row gate and wordline driver
-XNDRWA   DRWN   DPRE   DRW_M  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as the row NAND2
-XNDRWB   DRW_M  VDD    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XPDRWA   DRWN   DPRE   VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPDRWB   DRWN   VDD    VDD    VDD  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNDWL    DWL    DRWN   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPDWL    DWL    DRWN   VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the wordline driver
-
-* dummy wordline load: six pass-gate gates and wire
-* Two gates fewer than a real row, and 4 fF on the dummy predecoder line against the real
-* line's 9 fF. The development window itself is set by the trim on DENN.
-XDL0     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
-XDL1     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
-XDL2     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
-XDL3     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
-XDL4     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
-XDL5     VSS    DWL    VSS    VSS  sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
-XCDW     DWL    VSS    cparasitic c=2.91f
+* The row gate is wider than a quarter because DRWN also drives the CSEL_EN gate, and the
+* driver is at half for the SAE and PREN gates on DWL.
+XNDRWA   DRWN   DPRE   DRW_M  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNDRWB   DRW_M  VDD    VSS    VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPDRWA   DRWN   DPRE   VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDWL    DWL    DRWN   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPDWL    DWL    DRWN   VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * read enable, CLK high in a read or a calibration read
 XNRDA    RDEN   WEF    VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -137,8 +124,8 @@ XNCSEC   CSE_M  RDB    VSS    VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad
 XPCSEA   CSELN  ACT    VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPCSEB   CSELN  DRWN   CSE_P  VDD  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPCSEC   CSE_P  RDB    VDD    VDD  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNCSE    CSEL_EN CSELN  VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPCSE    CSEL_EN CSELN  VDD    VDD  sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ four column NAND3s
+XNCSE    CSEL_EN CSELN  VSS    VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ the fall, before SAE
+XPCSE    CSEL_EN CSELN  VDD    VDD  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ four column NAND3s, rising long before the wordline
 
 * write enable
 XNWENA   WENN   ACT    WEN_M  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
