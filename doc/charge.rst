@@ -202,3 +202,58 @@ A read costs 891 fC at tt against 924 fC, 1,069 fJ. The core's share fell from 4
 each latch node carries about 10 fF less wiring. The mean of a
 read and a write cycle, 798 fC, is about 160 uA at 200 MHz, still 23 % above the 650 fC that the
 supply-current limit allows. The control is unchanged and takes 376 fC of a read.
+
+6. Leaner control
+-----------------
+
+The tables below come from ``make charge`` on commit e30463c. The dummy path is a small copy of the
+WLEN gate, a quarter of one predecoder and a dummy wordline driver at half, and the development
+window is set by four small inverters instead of a gate capacitor on DENN. CLKI's inverter and the
+CSEL_EN pull-up were halved.
+
+Charge a cycle in fC at tt:
+
+=====================  =====  ===========  =====  =====
+Block                  Idle   Calibration  Read   Write
+=====================  =====  ===========  =====  =====
+Input latches          20.8   16.8         51.8   22.3
+Row decoder            0.0    0.0          80.1   70.2
+Array                  0.0    0.0          0.0    1.5
+Control                108.3  201.3        315.4  239.4
+Core, with its ladder  21.3   146.4        360.5  282.5
+Write driver           -0.2   0.0          -0.5   16.1
+cal_ctrl bridges       0.0    0.0          0.0    0.0
+Ladder alone (copy)    20.9   21.3         20.9   20.9
+Analog total           150.2  364.5        807.3  632.0
+=====================  =====  ===========  =====  =====
+
+Charge a cycle in fC at ss_cold:
+
+=====================  =====  ===========  =====  =====
+Block                  Idle   Calibration  Read   Write
+=====================  =====  ===========  =====  =====
+Input latches          18.0   14.3         44.4   19.5
+Row decoder            0.0    0.0          72.0   62.7
+Array                  0.0    0.0          0.0    1.2
+Control                94.0   172.0        273.5  209.3
+Core, with its ladder  17.7   122.6        310.5  200.8
+Write driver           -0.2   0.0          -0.5   13.6
+cal_ctrl bridges       0.0    0.0          0.0    0.0
+Ladder alone (copy)    17.3   17.6         17.3   17.3
+Analog total           129.5  308.9        699.9  507.1
+=====================  =====  ===========  =====  =====
+
+The control takes 60 fC less in a read and in a write at tt. The core's read fell by 21 fC, because
+the shorter window leaves less swing on the bitlines (least differential at SAE 88 mV at sf_cold
+against 103 mV before, ``march`` on the same circuits). The mean of a read and a write cycle is
+720 fC, about 144 uA.
+
+A read of the sense bench at tt with the control, the core and the decoder each on a supply of its
+own, the control's supply split by section and the core's by the nets on each device (scratch runs
+with the extracted core, run while designing and not kept, the control's split on commit e30463c
+and the core's on an earlier cut of the same control) puts the core's 350 to 360 fC as follows. The
+set and reset gates take about 100 fC and the output SR latch and DOUT driver about 45 fC, because
+SETN and RSTN each carry about 21 fF of wiring and a 6.4 um cross-coupled PMOS. The bitline, data-line
+and latch-node precharge take 45, 33 and 35 fC, the select decode 34 fC, the latch and the node
+buffers 21 and 22 fC, and the ladder's static current 21 fC. In the control, PRE_N takes 78 fC,
+CSEL_EN 46 fC, SAE 42 fC and its NAND 22 fC, WLEN 32 fC and the dummy path 44 fC of a read.
