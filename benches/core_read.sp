@@ -290,6 +290,8 @@ if columns_read < 4
 end
 let errors = errors + failed + 4 - columns_read
 print errors dv_min_mv dv_max_mv columns_read
+* CPU time of the run, for char/bench_time.py
+shell python3 $ROOT/sahrix/cpu_time.py
 .endc
 
 .end

@@ -61,6 +61,8 @@ let blb2 = v(xdut.blb2)
 let bl3 = v(xdut.bl3)
 let blb3 = v(xdut.blb3)
 wrdata march.wave clk rst_n dout dl dlb sae cal_done bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
+* CPU time of the run, for char/bench_time.py
+shell python3 $ROOT/sahrix/cpu_time.py
 .endc
 
 .end

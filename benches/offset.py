@@ -22,21 +22,36 @@ RESOLUTION_MV = 0.5
 MAX_STEPS     = 10
 DECIDE_MV     = 1.0
 PRIME_MV      = 5.0
-CAL_CYCLES    = 5
-RELEASE_NS    = 1.0
+CAL_CYCLES    = 6
+CAL_AFTER_NS  = 1.0
+RELEASE_NS    = 0.5
 CODES         = {(0, 0): 0, (0, 1): 1, (1, 0): 2}
 
 # cycle timing
-# A read needs no settling read before it, but its CLK edge waits 14 ns past the supply ramp for
-# the ladder taps. The 294 kOhm ladder settles with a time constant of about 3.6 ns at ss_cold,
-# and with the edge at 5 ns the VC gate stood at 77 % of its value at SAE. The longer start costs
-# about 40 % more CPU time a read. The step limit stays at 20 ps, since runs stopped on the clock
-# buffer with 50 and 100 ps.
+# Every run starts from the bench's own settled state (below), so its first CLK edge needs only
+# 1 ns for the input sources to settle the bitlines through 3 kOhm. A read stops 4 ns after that
+# edge: SAE falls about 3.1 ns after it at ss_cold, and DOUT holds from then on. The step limit
+# stays at 20 ps, since runs stopped on the clock buffer with 50 and 100 ps.
 PERIOD_NS     = 5.0
-FIRST_NS      = 15.0
+FIRST_NS      = 1.0
+READ_STOP_NS  = 4.0
 STEP_LIMIT_PS = 20
 READ_CYCLES   = 1
 DECIDE_CYCLES = 2
+
+# starting state
+# The operating point of the latches fails to converge at ss_cold, so the state before the first
+# edge is taken from a transient instead: the supplies ramp over the first nanosecond and CLK
+# stays low for 14 ns, which leaves the 294 kOhm ladder's taps within 0.1 % of their divider
+# values at ss_cold (time constant about 3.6 ns). This settling run is made once for each set of
+# gate codes and input path, and every other run starts from its last point (uic with .ic on every
+# node). The first edge then comes at 15 ns after power-up, as when each run ramped its own
+# supplies. The latch's tail and the stack nodes of the set and reset gates float while CLK is
+# low and drift for tens of ns, and the trip point follows them (doc/failures.rst), so the
+# settling time is not lengthened.
+SETTLE_NS      = 14.0
+SETTLE_STEP_PS = 100
+RAMP_NS        = 1.0
 
 # calibration timing
 # cal_ctrl samples DOUT as CLK falls, and the calibration window has closed by then, so these
@@ -61,21 +76,21 @@ WINDOW_STEP_MV = 0.95
 WINDOW_WIDEN   = 4
 
 # trip-point shift of a raised gate
-# Source differential in mV by code (0 VSS, 1 VF, 2 VC), from the offset bench on three samples
-# each at ss_cold and tt: VF 5.0 to 5.3, VC 10.3 to 11.3. The left gate moves the trip point up,
-# the right one down. The calibrated search starts from the shifted uncalibrated trip point.
-TAP_SHIFT_MV  = (0.0, 5.2, 10.8)
+# Source differential in mV by code (0 VSS, 1 VF, 2 VC). The left gate moves the trip point up,
+# the right one down, and the calibrated search starts from the shifted uncalibrated trip point.
+# VC moved it by 6.3 to 8.7 mV in the offset bench on the extracted core of commit 2c91a98
+# (ss_cold and tt, samples 2 and 3, VC on the right). VF, whose tap is half of VC's, is taken at
+# half that.
+TAP_SHIFT_MV  = (0.0, 3.8, 7.6)
 
 #-------------------------------------------------------------------------------
 # Bench around the core
 #-------------------------------------------------------------------------------
 
 BENCH = """
-* supplies, ramped from zero
-* The operating point of the latches fails to converge at ss_cold, so every run
-* starts from zero (uic) with the supplies ramped over the first nanosecond.
-VDDS vdd_core 0 PWL(0 0 1n {{vdd}})
-VDDB vddb     0 PWL(0 0 1n {{vdd}})
+* supplies, ramped from zero in the settling run only
+VDDS vdd_core 0 {supply}
+VDDB vddb     0 {supply}
 
 * clock through a kit buffer, as in the slice benches
 VCLK clk_src 0 PULSE(0 {{vdd}} {first}n 50p 50p {half}n {period}n)
@@ -193,6 +208,69 @@ def at_trip_point(reads, threshold):
     return reads[low][1] + share * (reads[high][1] - reads[low][1])
 
 
+def last_point(path):
+    """Node voltages at the last time point of an ngspice ASCII raw file, by node name.
+
+    Branch currents and the compact models' internal nodes (names holding #) are left out.
+    """
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path} is not an ngspice ASCII raw file") from None
+    variables = [line.split() for line in lines[first:first + count]]
+    fields = " ".join(lines[values_at:]).split()
+    if count < 2 or len(fields) < count + 1 or len(fields) % (count + 1):
+        raise SimulationError(f"{path} holds no whole time point of {count} variables")
+    last = fields[-count:]
+    state = {}
+    for (_, name, kind), value in zip(variables, last):
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if kind == "voltage" and "#" not in node:
+            state[node.lower()] = float(value)
+    if not state:
+        raise SimulationError(f"{path} holds no node voltage")
+    return state
+
+
+def device_nodes(text):
+    """Top-level nodes of a deck that some element other than a voltage source or cal_ctrl touches.
+
+    Under KLU an initial condition needs the node's own matrix entry, which a voltage source, a
+    bridge input or a bridge output does not make, and ngspice then fails with "out of memory".
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line[:1].isalpha():
+            lines.append(line)
+    nodes = set()
+    for line in lines:
+        fields = [field for field in line.split() if "=" not in field]
+        kind = fields[0][0].lower()
+        if kind == "v" or fields[0].lower() == "xcal":
+            continue
+        ports = fields[1:-1] if kind == "x" else fields[1:5] if kind == "s" else fields[1:3]
+        nodes.update(port.lower() for port in ports)
+    nodes.discard("0")
+    return nodes
+
+
+def initial_conditions(state, text):
+    """.ic lines for the nodes of state that the deck text can hold at a value."""
+    reachable = device_nodes(text)
+    return [f".ic v({node})={value:.9g}" for node, value in state.items()
+            if "(" not in node and ("." in node or node in reachable)]
+
+
+def cpu_time_line(script=ROOT / "sahrix" / "cpu_time.py"):
+    """The .control line that prints the run's own CPU time into its log."""
+    return f"shell python3 {script}"
+
+
 def latch_nodes(netlist_text):
     """The sense amplifier's SETN, RSTN, OUTL and OUTR inside the core instance, from the core's netlist."""
     match = re.search(r"(?ims)^\.subckt\s+core\b(.*?)^\.ends", netlist_text)
@@ -230,6 +308,7 @@ class Bench:
         self.column = column_load() + data_line_load()
         self.runs = 0
         self.both_low = 0
+        self.states = {}
 
     def cosim_definition(self):
         image = ROOT / "build" / "rtl" / "cal_ctrl_cosim.vvp"
@@ -244,29 +323,58 @@ class Bench:
             raise SimulationError("rtl/cal_ctrl_cosim.sp does not name $ROOT/build/rtl/cal_ctrl_cosim.vvp")
         return text.replace("$ROOT/build/rtl/cal_ctrl_cosim.vvp", "./cal_ctrl.vvp")
 
-    def deck(self, title, dv_by_cycle, drive, stop_ns, measures, on_data_lines=False, saved=()):
-        """A run of the bench; the input goes on the bitlines, or straight on the data lines."""
+    def deck(self, title, dv_by_cycle, drive, stop_ns, measures, on_data_lines=False, saved=(), start=None):
+        """A run of the bench; the input goes on the bitlines, or straight on the data lines.
+
+        start holds the node voltages that the run begins from. Without it the supplies ramp from
+        zero and CLK stays low, as in the settling run.
+        """
         zero = [0.0] * len(dv_by_cycle)
         bitline, data_line = (zero, dv_by_cycle) if on_data_lines else (dv_by_cycle, zero)
-        bench = BENCH.format(vdd="vdd", first=FIRST_NS - 0.025, half=PERIOD_NS / 2 - 0.05, period=PERIOD_NS,
-                             column=self.column, bl_pwl=side_pwl(bitline, "bl"), blb_pwl=side_pwl(bitline, "blb"),
+        first, supply = FIRST_NS, "{vdd}"
+        if start is None:
+            first, supply = stop_ns + PERIOD_NS, f"PWL(0 0 {RAMP_NS}n {{vdd}})"
+        bench = BENCH.format(vdd="vdd", supply=supply, first=first - 0.025, half=PERIOD_NS / 2 - 0.05,
+                             period=PERIOD_NS, column=self.column,
+                             bl_pwl=side_pwl(bitline, "bl"), blb_pwl=side_pwl(bitline, "blb"),
                              dl_pwl=side_pwl(data_line, "bl"), dlb_pwl=side_pwl(data_line, "blb"),
                              dl_ohms=DATA_LINE_OHMS if on_data_lines else OPEN_OHMS, open_ohms=OPEN_OHMS)
-        nodes = ["clk", self.setn, self.rstn, *saved]
-        save = ".save " + " ".join(f"v({node})" for node in nodes)
+        if start is None:
+            save, step, mode = [], SETTLE_STEP_PS, " uic"
+        else:
+            nodes = ["clk", self.setn, self.rstn, *saved]
+            save, step, mode = [".save " + " ".join(f"v({node})" for node in nodes)], STEP_LIMIT_PS, ""
+        initial = initial_conditions(start, "\n".join([bench, drive])) if start else []
         return "\n".join([f"Sahrix offset bench: {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                          self.cosim, bench, drive, save, f".tran 10p {stop_ns}n 0 {STEP_LIMIT_PS}p uic",
-                          ".control", "run", *measures, ".endc", ".end", ""])
+                          self.cosim, bench, drive, *save, *initial, f".tran 10p {stop_ns}n 0 {step}p{mode}",
+                          ".control", "run", *measures, cpu_time_line(), ".endc", ".end", ""])
 
-    def simulate(self, title, dv_by_cycle, drive, stop_ns, measures, names, on_data_lines=False, saved=()):
-        """Runs one deck, counts its reads with SETN and RSTN low together; returns its values and wave."""
+    def settle(self, drive, on_data_lines):
+        """Node voltages at the end of the settling run for a drive, run once and kept."""
+        key = (drive, on_data_lines)
+        if key not in self.states:
+            self.runs += 1
+            name = f"run{self.runs:03d}"
+            measures = ["set filetype=ascii", f"write {name}.raw"]
+            deck = self.deck("settling", [0.0], drive, SETTLE_NS, measures, on_data_lines)
+            read_results(ngspice.run(deck, self.folder, name), [])
+            self.states[key] = last_point(self.folder / f"{name}.raw")
+        return self.states[key]
+
+    def simulate(self, title, dv_by_cycle, drive, stop_ns, measures, names, on_data_lines=False, saved=(),
+                 settling=None):
+        """Runs one deck, counts its reads with SETN and RSTN low together; returns its values and wave.
+
+        The run starts from the state that settling, or else drive itself, leaves with CLK low.
+        """
+        start = self.settle(settling or drive, on_data_lines)
         self.runs += 1
         name = f"run{self.runs:03d}"
         columns = ["clk", self.setn, self.rstn] + [node for node in ("dout", "sae", self.outl, self.outr)
                                                      if node in saved]
         wave = ["wrdata {} {}".format(f"{name}.wave", " ".join(f"v({node})" for node in columns))]
         measures = ["set wr_singlescale", "set wr_vecnames", *wave, *measures]
-        deck = self.deck(title, dv_by_cycle, drive, stop_ns, measures, on_data_lines, saved)
+        deck = self.deck(title, dv_by_cycle, drive, stop_ns, measures, on_data_lines, saved, start)
         log = ngspice.run(deck, self.folder, name)
         values = read_results(log, names)
         wave = measure.read_wave(self.folder / f"{name}.wave", ("time", *columns))
@@ -284,9 +392,8 @@ class Bench:
 
     def read(self, dv_mv, code):
         """A read at dv_mv, the last of READ_CYCLES at that input: (DOUT is 1, V(DL)-V(DLB) at SAE in mV)."""
-        stop = FIRST_NS + READ_CYCLES * PERIOD_NS
         edge = FIRST_NS + (READ_CYCLES - 1) * PERIOD_NS
-        # SAE can glitch while the supplies ramp, so its edge is searched from the last cycle on.
+        stop = edge + READ_STOP_NS
         measures = [f"meas tran dout_end find v(dout) at={stop - 0.2}n",
                     "let dv_lines = v(dl) - v(dlb)",
                     f"meas tran dv_sae find dv_lines when v(sae)={0.1 * self.vdd} rise=1 td={edge}n",
@@ -333,11 +440,14 @@ class Bench:
 
     def calibrate(self):
         """cal_ctrl in d_cosim, in the slice's phase, with equal inputs; returns the codes it left."""
-        stop = FIRST_NS + (CAL_CYCLES + 1) * PERIOD_NS
+        stop = FIRST_NS + (CAL_CYCLES - 0.5) * PERIOD_NS + CAL_AFTER_NS
         names = ["sell1", "sell0", "selr1", "selr0", "cal_done"]
         measures = [f"meas tran {name} find v({name}) at={stop - 0.2}n" for name in names] + ["print " + " ".join(names)]
         drive = COSIM.format(release=RELEASE_NS, release_end=RELEASE_NS + 0.05)
-        values, _ = self.simulate("calibration", [0.0] * (CAL_CYCLES + 2), drive, stop, measures, names, saved=names)
+        # cal_ctrl settles in reset.
+        held = COSIM.format(release=2 * SETTLE_NS, release_end=2 * SETTLE_NS + 0.05)
+        values, _ = self.simulate("calibration", [0.0] * (CAL_CYCLES + 1), drive, stop, measures, names, saved=names,
+                                  settling=held)
         bits = {name: values[name] > self.vdd / 2 for name in names}
         if not bits["cal_done"]:
             raise SimulationError("cal_ctrl did not finish in the calibration run")

@@ -62,6 +62,8 @@ let bl3 = v(xdut.bl3)
 let blb3 = v(xdut.blb3)
 let i_vdd = -i(vdds)
 wrdata power.wave clk rst_n dout dl dlb sae cal_done bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 i_vdd
+* CPU time of the run, for char/bench_time.py
+shell python3 $ROOT/sahrix/cpu_time.py
 .endc
 
 .end

@@ -198,11 +198,11 @@ def test_calibration_read_puts_the_input_on_the_data_lines(bench):
 
 
 def test_decks_save_set_and_reset(bench):
-    deck = bench.deck("read", [4.0], bench.forced(0, 0), 20, [], saved=("dout",))
+    deck = bench.deck("read", [4.0], bench.forced(0, 0), 20, [], saved=("dout",), start={"dout": 1.2})
     assert ".save v(clk) v(xcor.xsa_setn) v(xcor.xsa_rstn) v(dout)" in deck
 
 
 def test_calibration_reads_save_the_latch_nodes(bench):
     deck = bench.deck("window", [1.0], bench.forced(0, 0, calibration=True), 17.7, [], on_data_lines=True,
-                      saved=("sae", bench.outl, bench.outr))
+                      saved=("sae", bench.outl, bench.outr), start={"dout": 1.2})
     assert "v(xcor.xsa_outl) v(xcor.xsa_outr)" in deck
