@@ -31,7 +31,8 @@ CODES         = {(0, 0): 0, (0, 1): 1, (1, 0): 2}
 # Every run starts from the bench's own settled state (below), so its first CLK edge needs only
 # 1 ns for the input sources to settle the bitlines through 3 kOhm. A read stops 4 ns after that
 # edge: SAE falls about 3.1 ns after it at ss_cold, and DOUT holds from then on. The step limit
-# stays at 20 ps, since runs stopped on the clock buffer with 50 and 100 ps.
+# stays at 20 ps, since runs stopped on the clock buffer with 50 and 100 ps. Within a read the
+# error control alone keeps the step near 18 ps, so a 40 ps limit saved no CPU time.
 PERIOD_NS     = 5.0
 FIRST_NS      = 1.0
 READ_STOP_NS  = 4.0
@@ -41,14 +42,14 @@ DECIDE_CYCLES = 2
 
 # starting state
 # The operating point of the latches fails to converge at ss_cold, so the state before the first
-# edge is taken from a transient instead: the supplies ramp over the first nanosecond and CLK
-# stays low for 14 ns, which leaves the 294 kOhm ladder's taps within 0.1 % of their divider
-# values at ss_cold (time constant about 3.6 ns). This settling run is made once for each set of
-# gate codes and input path, and every other run starts from its last point (uic with .ic on every
-# node). The first edge then comes at 15 ns after power-up, as when each run ramped its own
-# supplies. The latch's tail and the stack nodes of the set and reset gates float while CLK is
-# low and drift for tens of ns, and the trip point follows them (doc/failures.rst), so the
-# settling time is not lengthened.
+# edge is taken from a transient: the supplies ramp over the first nanosecond and CLK stays low
+# for 14 ns, which leaves the 294 kOhm ladder's taps within about 0.1 % of their divider values
+# at ss_cold (time constant about 3.6 ns). That settling run is made once for each drive (gate
+# code, CAL and input path), and the other runs start from its last point. Every node is held at
+# its value (.ic) while ngspice solves the operating point, which then converges, and released
+# at the start of the transient. The models' internal nodes, which .ic cannot name, are solved
+# there too. The first edge thus sees the state of 15 ns after power-up, as when each run ramped
+# its own supplies.
 SETTLE_NS      = 14.0
 SETTLE_STEP_PS = 100
 RAMP_NS        = 1.0
@@ -66,14 +67,18 @@ DATA_LINE_OHMS  = 1000
 OPEN_OHMS       = 1e12
 
 # search steps
-# Both steps sit just under a power of two times the resolution, so the halving after the
-# bracket ends one read earlier than with a round step.
-UNCAL_STEP_MV = 7.5
-UNCAL_WIDEN   = 2
-CAL_STEP_MV   = 0.95
-CAL_WIDEN     = 4
-WINDOW_STEP_MV = 0.95
-WINDOW_WIDEN   = 4
+# Each step sits just under a power of two times the resolution, so the halving after the
+# bracket ends one read earlier than with a round step. The uncalibrated search starts where the
+# code that cal_ctrl left puts the trip point (uncal_start), with the narrow step inside the VF
+# band and the wide one elsewhere. The calibrated and calibration-timing searches start within
+# about a step of their trip points, and their first bracket is already under the resolution.
+UNCAL_STEP_MV  = 3.95
+UNCAL_BAND_MV  = 1.95
+UNCAL_WIDEN    = 3
+CAL_STEP_MV    = 0.45
+CAL_WIDEN      = 5
+WINDOW_STEP_MV = 0.45
+WINDOW_WIDEN   = 5
 
 # trip-point shift of a raised gate
 # Source differential in mV by code (0 VSS, 1 VF, 2 VC). The left gate moves the trip point up,
@@ -193,6 +198,29 @@ def predicted_trip_point(uncal_mv, code):
     """Source differential (mV) where the latch should flip at a gate code, from its trip point at 00."""
     left, right = code
     return uncal_mv + TAP_SHIFT_MV[left] - TAP_SHIFT_MV[right]
+
+
+def uncal_start(code):
+    """(start, step) in mV of the uncalibrated search, from the code that calibration left.
+
+    Calibration keeps VC when the coarse shift does not reverse the polarity, VF when the fine one
+    does not, and neither otherwise, so the code bounds the trip point: within the fine shift of
+    zero, between the fine and coarse shifts, or beyond the coarse one, on the raised side. Beyond
+    the coarse shift the search starts at the bound itself, which the shift's spread between
+    corners makes uncertain, so that the first bracket lies on whichever side of it the trip point
+    is. The bound is only a start, since the search widens its bracket until both decisions are
+    seen.
+    """
+    left, right = code
+    if left and right:
+        raise ValueError(f"code {code} raises both gates")
+    raised = max(left, right)
+    side = 1.0 if right else -1.0
+    if raised == 0:
+        return 0.0, UNCAL_STEP_MV
+    if raised == 1:
+        return side * 0.5 * (TAP_SHIFT_MV[1] + TAP_SHIFT_MV[2]), UNCAL_BAND_MV
+    return side * TAP_SHIFT_MV[2], UNCAL_STEP_MV
 
 
 def at_trip_point(reads, threshold):
@@ -444,10 +472,10 @@ class Bench:
         names = ["sell1", "sell0", "selr1", "selr0", "cal_done"]
         measures = [f"meas tran {name} find v({name}) at={stop - 0.2}n" for name in names] + ["print " + " ".join(names)]
         drive = COSIM.format(release=RELEASE_NS, release_end=RELEASE_NS + 0.05)
-        # cal_ctrl settles in reset.
-        held = COSIM.format(release=2 * SETTLE_NS, release_end=2 * SETTLE_NS + 0.05)
+        # cal_ctrl in reset drives the gate codes and CAL low, as the sources of code 00 do, so the
+        # calibration starts from the state that the reads of code 00 start from.
         values, _ = self.simulate("calibration", [0.0] * (CAL_CYCLES + 1), drive, stop, measures, names, saved=names,
-                                  settling=held)
+                                  settling=self.forced(0, 0))
         bits = {name: values[name] > self.vdd / 2 for name in names}
         if not bits["cal_done"]:
             raise SimulationError("cal_ctrl did not finish in the calibration run")
@@ -478,8 +506,8 @@ class Bench:
 def main():
     try:
         bench = Bench(os.environ)
-        plain, uncal = bench.trip_point((0, 0))
         code = bench.calibrate()
+        plain, uncal = bench.trip_point((0, 0), *uncal_start(code))
         threshold, cal = bench.trip_point(code, predicted_trip_point(plain, code), CAL_STEP_MV, CAL_WIDEN)
         window, _ = bench.trip_point(code, cal, WINDOW_STEP_MV, WINDOW_WIDEN, window=True)
         decide = bench.decision_time(window, code)

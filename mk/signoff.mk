@@ -6,7 +6,7 @@ PIP_PACKAGES := numpy pytest gdstk klayout
 CONFIG       := signoff/sahrix.toml
 BENCH        ?= march
 
-.PHONY: deps test-python sim march signoff pending
+.PHONY: deps test-python sim march signoff pending bench-time
 
 deps:
 	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
@@ -36,3 +36,7 @@ signoff: deps rtl layout
 
 pending:
 	@cat signoff/pending
+
+# CPU-minutes of each bench, from the last whole run's folders
+bench-time:
+	$(PYTHON) char/bench_time.py $(filter-out %.limits,$(patsubst signoff/%.toml,build/signoff/%,$(wildcard signoff/*.toml)))

@@ -25,6 +25,10 @@ def ngspice_seconds(pid):
     raise OSError("no ngspice process above this one")
 
 
+def line(seconds):
+    return f"{LABEL} {seconds:.2f} s"
+
+
 def main():
     # ngspice runs its shell command through sh, so its process is found by walking up.
     try:
@@ -33,7 +37,7 @@ def main():
         print(f"\ncpu_time: {error}", file=sys.stderr)
         return 1
     # The leading newline keeps the line whole when ngspice's own buffered output is flushed around it.
-    print(f"\n{LABEL} {seconds:.2f} s", flush=True)
+    print("\n" + line(seconds), flush=True)
     return 0
 
 

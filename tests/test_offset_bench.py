@@ -206,3 +206,78 @@ def test_calibration_reads_save_the_latch_nodes(bench):
     deck = bench.deck("window", [1.0], bench.forced(0, 0, calibration=True), 17.7, [], on_data_lines=True,
                       saved=("sae", bench.outl, bench.outr), start={"dout": 1.2})
     assert "v(xcor.xsa_outl) v(xcor.xsa_outr)" in deck
+
+
+def test_every_deck_prints_its_cpu_time(bench):
+    for start in (None, {"dout": 1.2}):
+        deck = bench.deck("read", [4.0], bench.forced(0, 0), 5, [], start=start)
+        assert f"shell python3 {offset.ROOT}/sahrix/cpu_time.py\n.endc" in deck
+
+
+#-------------------------------------------------------------------------------
+# Settled state
+#-------------------------------------------------------------------------------
+
+def test_settling_deck_ramps_the_supplies_with_clk_low(bench):
+    deck = bench.deck("settling", [0.0], bench.forced(0, 0), offset.SETTLE_NS, [])
+    assert "VDDS vdd_core 0 PWL(0 0 1.0n {vdd})" in deck
+    assert f".tran 10p {offset.SETTLE_NS}n 0 {offset.SETTLE_STEP_PS}p uic" in deck
+    assert ".save" not in deck and ".ic" not in deck
+    first = float(deck.split("VCLK clk_src 0 PULSE(0 {vdd} ")[1].split("n")[0])
+    assert first > offset.SETTLE_NS
+
+
+def test_run_starts_from_the_settled_state(bench):
+    start = {"vdd_core": 1.2, "xcor.xlad_vc": 0.0533, "rst_n": 0.0, "idle_cal": 0.0, "dl": 1.2}
+    deck = bench.deck("read", [4.0], bench.forced(0, 0), 5, [], start=start)
+    assert "VDDS vdd_core 0 {vdd}" in deck
+    assert ".ic v(xcor.xlad_vc)=0.0533" in deck and ".ic v(vdd_core)=1.2" in deck and ".ic v(dl)=1.2" in deck
+    assert ".ic v(rst_n)" not in deck and ".ic v(idle_cal)" not in deck
+    assert f".tran 10p 5n 0 {offset.STEP_LIMIT_PS}p\n" in deck
+
+
+def test_last_point_of_a_raw_file():
+    state = offset.last_point(CASES / "offset_settled.raw")
+    assert state == {"vdd_core": pytest.approx(1.08), "xcor.xlad_vc": pytest.approx(0.0477513249),
+                     "xcor.xsa_tail": pytest.approx(0.741736)}
+
+
+@pytest.mark.parametrize("case", ["offset_settled_short.raw", "offset_settled_no_values.raw", "offset_core_flat.sp"])
+def test_garbled_raw_file_fails(case):
+    with pytest.raises(SimulationError):
+        offset.last_point(CASES / case)
+
+
+def test_nodes_that_only_sources_and_cal_ctrl_touch_get_no_initial_condition():
+    text = "\n".join(["VRST rst_n 0 0", "VCLK clk_src 0 PULSE(0 1 1n)", "RCAL cal 0 100",
+                      "XCAL clk rst_n dout idle_cal vdd_core 0 cal_ctrl_cosim",
+                      "XCOR bl0 dl a0", "+ sell1 vdd_core 0 core", "SDL dls dl 0 sae data_line_switch",
+                      "XCKB clk clk_src vddb 0 sg13g2_buf_4 w=1u"])
+    assert offset.device_nodes(text) == {"cal", "bl0", "dl", "a0", "sell1", "vdd_core", "dls", "sae", "clk",
+                                         "clk_src", "vddb"}
+    lines = offset.initial_conditions({"rst_n": 0.0, "idle_cal": 0.0, "sell1": 1.2, "xcal.x": 0.5}, text)
+    assert lines == [".ic v(sell1)=1.2", ".ic v(xcal.x)=0.5"]
+
+
+#-------------------------------------------------------------------------------
+# Uncalibrated search start
+#-------------------------------------------------------------------------------
+
+def test_uncalibrated_search_starts_from_the_code_kept():
+    shift = offset.TAP_SHIFT_MV
+    assert offset.uncal_start((0, 0)) == (0.0, offset.UNCAL_STEP_MV)
+    assert offset.uncal_start((0, 1)) == (pytest.approx(0.5 * (shift[1] + shift[2])), offset.UNCAL_BAND_MV)
+    assert offset.uncal_start((1, 0)) == (pytest.approx(-0.5 * (shift[1] + shift[2])), offset.UNCAL_BAND_MV)
+    assert offset.uncal_start((0, 2)) == (pytest.approx(shift[2]), offset.UNCAL_STEP_MV)
+    assert offset.uncal_start((2, 0)) == (pytest.approx(-shift[2]), offset.UNCAL_STEP_MV)
+
+
+def test_uncalibrated_start_agrees_with_the_calibrated_prediction():
+    for code in ((0, 1), (1, 0), (0, 2), (2, 0)):
+        start, _ = offset.uncal_start(code)
+        assert abs(offset.predicted_trip_point(start, code)) < abs(start)
+
+
+def test_both_gates_raised_fails():
+    with pytest.raises(ValueError):
+        offset.uncal_start((1, 2))

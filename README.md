@@ -202,8 +202,10 @@ controller's Icarus image from source):
 `make signoff` runs the whole sign-off, and `.ci/run` does the build, the tests and the sign-off as
 CI does, then prints the open items in `signoff/pending`. `make march` draws the core first, as
 every slice bench target does. Outside CI, `make charge` meters each block's charge at tt and
-ss_cold, `make vc-step` compares the coarse trim step in calibration and in read timing, and
-`make pairs` prints the drawn core's wiring against its targets.
+ss_cold, `make vc-step` compares the coarse trim step in calibration and in read timing,
+`make pairs` prints the drawn core's wiring against its targets, and `make bench-time` sums the
+CPU-minutes of each bench from the last sign-off run's folders (every sign-off deck prints its
+ngspice CPU time).
 
 ## 3. Tools
 
@@ -228,6 +230,6 @@ The project needs these tools on the machine. None is fetched by the project.
 | `benches/` | march, power, offset and core benches, their patterns and measurements; block benches; the charge meter (`benches/charge/`, with its generated metered slice); the VC-step bench; crossing corners |
 | `layout/` | The core's drawing (`core.py`), its plot, the LU.b and wide-metal rule script and the pair capacitance report |
 | `sahrix/`, `model/` | Measurements, offset bisection and the read budget in Python |
-| `char/` | gm/ID and delay tables (`make char`) |
+| `char/` | gm/ID and delay tables (`make char`), the bench CPU-time table (`char/bench_time.py`) |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `doc/` | Design review, failures, sense timing, calibration reads, charge by block, crossings, plots |
