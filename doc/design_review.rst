@@ -15,8 +15,8 @@ the design carries and the test or run that covers it. Findings R2-1 and R2-2 co
 reading of the plan and are entered here in the same form. Findings FR-1 to FR-6 come from a review of the
 first cut, by simulation and by reading. FR-4, FR-7 and FR-8 concern the model and the logic and
 are not repaired yet. Findings SR-1 to SR-11 come from a review of the slice with its first drawn
-core. SR-5, SR-6 and SR-11 (bench time, crossings on the final circuits and a write-weak cell) are
-not repaired yet, and SR-1 only in part.
+core. SR-6 and SR-11 (crossings on the final circuits and a write-weak cell) are not repaired
+yet, and SR-1 and SR-5 (bench time) only in part.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +207,15 @@ not repaired yet, and SR-1 only in part.
      - moderate
      - Every slice bench target draws the core first.
      - ``tests/test_make.py`` (``make -n`` on a copy of the tracked files).
+   * - SR-5
+     - The sign-off benches took about 300 CPU-minutes (301 min of user CPU time for the whole
+       clean-clone run of commit d5a1b08), which a 2-core machine cannot fit in CI's 2 hours, and
+       each offset read spent 15 of its 20 ns on power-up.
+     - moderate
+     - The offset bench simulates the power-up once for each drive and starts every read from the
+       state that it leaves, and its searches start nearer their trip points. Every sign-off deck
+       prints the CPU time of its ngspice process. The total is not yet under 150 CPU-minutes.
+     - ``char/bench_time.py`` (``make bench-time``, ``tests/test_bench_time.py``); section 2.
    * - SR-7
      - An early calibration SAE decided with the precharge still on and a column attached.
      - serious
@@ -360,3 +369,56 @@ took 2,126 s. The shell's ``time`` gave 280 min of user CPU time for the whole r
 150 CPU-minutes that a 2-core machine allows. The time of each bench in CPU-minutes was not taken
 from that run. The run was repeated on commit d5a1b08, which changes one test and docs only:
 2,387 s and 301 min of user CPU time, with the same verdicts and figures.
+
+From commit 94dbf03 the offset bench simulates the 14 ns of power-up once for each drive (gate
+code, CAL and input path) and starts each read from its last point, 1 ns before the first edge,
+so that a read is 5 ns of simulation against 20 ns before. Its uncalibrated search starts from the
+band that the code kept by ``cal_ctrl`` bounds, and its calibrated searches with a bracket under
+the resolution. On seeds 1 to 3 at ss_cold and tt (extracted core) it kept the same codes as the
+bench of commit 2c91a98 and gave each trip point, calibrated offset and calibration-timing trip
+point within 0.15 mV (V(DL) - V(DLB) at SAE, against a resolution of 0.5 mV of input) and each
+decision time within 31 ps. Its 80 samples (``signoff sim signoff/sahrix.toml offset --corner
+ss_cold,tt -j 2`` on commit 94dbf03) kept VC, VF or neither in 21, 4 and 15 instances at
+ss_cold and 23, 5 and 12 at tt, as in the clean-clone run of commit d304b57, and met every row:
+calibrated over uncalibrated sigma 0.479 at ss_cold (2.68 over 5.59 mV), largest calibrated
+offset 6.43 mV, largest growth 0.153 mV, decision 1.82 to 1.93 ns at ss_cold and 1.17 to
+1.24 ns at tt, and no read with SETN and RSTN low together.
+
+Every sign-off deck prints the CPU time of its ngspice process (``sahrix/cpu_time.py``, called
+from the deck's control section), and ``char/bench_time.py`` (``make bench-time``) sums it by
+bench from a run's folders. The next table gives the figures of single-bench ``signoff sim`` runs
+of commit 94dbf03 on the extracted core, taken with ngspice runs of other work on the machine, so
+they read somewhat high against a quiet machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - ngspice runs
+     - CPU-minutes
+   * - ``offset``
+     - ss_cold and tt, 80 samples, 13 to 22 runs each (3 or 4 of them settling runs)
+     - 1,272
+     - 87.1 (41.3 at ss_cold, 45.8 at tt)
+   * - ``march``
+     - tt
+     - 1
+     - 18.4
+   * - ``power``
+     - tt
+     - 1
+     - 5.3
+   * - ``core_read`` (``sahrix_core``)
+     - tt
+     - 1
+     - 1.2
+
+A sample now costs 47 to 117 s of CPU time, against about 150 s (199 CPU-minutes for the 80) in
+the clean-clone CI run before the change. Of a 3 s read, about 2 s goes to reading the netlist
+and expanding it with its mismatch parameters (ngspice's ``rusage`` on a read of ss_cold sample 1:
+expansion 1.24 s, parsing 0.71 s, analysis 2.56 s of wall time), and the calibration run, six
+cycles long, takes 14 to 15 s. The 45 CPU-minutes aimed at for
+both corners therefore needs fewer ngspice processes, for example one process a sample that runs
+each read as its own analysis. With five marches at about 18 min each and ``core_read`` at five
+corners, the sign-off benches come to about 190 CPU-minutes, still above 150.
