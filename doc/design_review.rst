@@ -427,7 +427,8 @@ No saving was found in the march that keeps what it tests and its accuracy. Its 
 took 30,478 time points for 755 ns. Of its steps, 92 % were shorter than the 100 ps limit and
 covered 66 % of the simulated time, so the error control at reltol 1e-3 sets most of them, and the
 solver is already KLU with gear integration. The same deck run directly with a 200 ps limit (extracted
-core, tt, commit 94dbf03) took 29,288 points and 1,105 s of CPU time against 1,104 s, with the
-same figures within 0.1 mV and 0.1 ps, so the limit is kept. The stimulus changes the registers'
+core, tt, commit 94dbf03) took 29,288 points and 1,105 s of CPU time against 1,104 s, with no
+bit error, the access time within 0.1 ps, the differentials at SAE within 0.05 mV and the swings
+within 0.9 mV, so the limit is kept. The stimulus changes the registers'
 inputs mid-cycle, where the read is active anyway, and no vector is saved that a measure does not
 use.
