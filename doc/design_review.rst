@@ -398,7 +398,7 @@ they read somewhat high against a quiet machine.
      - ngspice runs
      - CPU-minutes
    * - ``offset``
-     - ss_cold and tt, 80 samples, 13 to 22 runs each (3 or 4 of them settling runs)
+     - ss_cold and tt, 80 samples, 13 to 22 runs each (2 or 3 of them settling runs)
      - 1,272
      - 87.1 (41.3 at ss_cold, 45.8 at tt)
    * - ``march``
@@ -418,17 +418,16 @@ A sample now costs 47 to 117 s of CPU time, against about 150 s (199 CPU-minutes
 the clean-clone CI run before the change. Of a 3 s read, about 2 s goes to reading the netlist
 and expanding it with its mismatch parameters (ngspice's ``rusage`` on a read of ss_cold sample 1:
 expansion 1.24 s, parsing 0.71 s, analysis 2.56 s of wall time), and the calibration run, six
-cycles long, takes 14 to 15 s. The 45 CPU-minutes aimed at for
-both corners therefore needs fewer ngspice processes, for example one process a sample that runs
-each read as its own analysis. With five marches at about 18 min each and ``core_read`` at five
+cycles long, takes 14 to 15 s. The 45 CPU-minutes aimed at for both corners therefore needs
+fewer ngspice processes, for example one process a sample that runs each read as its own
+analysis. With five marches at about 18 min each and ``core_read`` at five
 corners, the sign-off benches come to about 190 CPU-minutes, still above 150.
 
 No saving was found in the march that keeps what it tests and its accuracy. Its run at tt above
 took 30,478 time points for 755 ns. Of its steps, 92 % were shorter than the 100 ps limit and
 covered 66 % of the simulated time, so the error control at reltol 1e-3 sets most of them, and the
-solver is already KLU with gear integration. The same deck run directly with a 200 ps limit (extracted
-core, tt, commit 94dbf03) took 29,288 points and 1,105 s of CPU time against 1,104 s, with no
+solver is already KLU with gear integration. The same deck run directly with a 200 ps limit
+(extracted core, tt, commit 94dbf03) took 29,288 points and 1,105 s of CPU time against 1,104 s, with no
 bit error, the access time within 0.1 ps, the differentials at SAE within 0.05 mV and the swings
-within 0.9 mV, so the limit is kept. The stimulus changes the registers'
-inputs mid-cycle, where the read is active anyway, and no vector is saved that a measure does not
-use.
+within 0.9 mV, so the limit is kept. The stimulus changes the registers' inputs mid-cycle, where
+the read is active anyway, and no vector is saved that a measure does not use.
