@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sahrix import measure
+from sahrix import measure, write_margin
 from sahrix.pattern import load_pattern
 
 FIGURES = {
@@ -41,7 +41,8 @@ def charge_figures(wave, pattern, vdd):
 
 # The charge meter runs the power bench's pattern.
 FIGURES["charge"] = (measure.CHARGE_COLUMNS, charge_figures)
-PATTERNS = {"march": "march", "power": "power", "charge": "power"}
+FIGURES["write_weak"] = (write_margin.WEAK_COLUMNS, write_margin.figures)
+PATTERNS = {"march": "march", "power": "power", "charge": "power", "write_weak": "write_weak"}
 
 
 def main(argv):

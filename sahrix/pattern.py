@@ -235,7 +235,29 @@ def power_pattern():
     return Pattern("power", PERIOD_NS, FIRST_EDGE_NS, cycles, window)
 
 
-PATTERNS = {"march": march_pattern, "power": power_pattern}
+# One write-weak cell a column, each on another low and high predecode line. The slice
+# starts from the inverse checkerboard, which holds 1 in all four.
+WEAK_CELLS = ((0, 0), (5, 1), (10, 2), (15, 3))
+
+
+def write_weak_pattern():
+    memory = Memory()
+    memory.cycles = power_up()
+    start = len(memory.cycles)
+
+    # every weak cell flipped from its start state, then written back
+    for flipped in (True, False):
+        for row, column in WEAK_CELLS:
+            held = 1 - (row + column) % 2
+            memory.write(address(row, column), 1 - held if flipped else held)
+
+    cycles = tuple(memory.cycles)
+    window = (FIRST_EDGE_NS + start * PERIOD_NS,
+              FIRST_EDGE_NS + len(cycles) * PERIOD_NS)
+    return Pattern("write_weak", PERIOD_NS, FIRST_EDGE_NS, cycles, window)
+
+
+PATTERNS = {"march": march_pattern, "power": power_pattern, "write_weak": write_weak_pattern}
 
 
 #-------------------------------------------------------------------------------

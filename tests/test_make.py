@@ -32,7 +32,7 @@ def dry_run(tree, target):
     return result.stdout
 
 
-@pytest.mark.parametrize("target", ["march", "sim", "signoff"])
+@pytest.mark.parametrize("target", ["march", "sim", "signoff", "write-weak"])
 def test_slice_bench_targets_draw_the_core_first(clean_tree, target):
     lines = dry_run(clean_tree, target).splitlines()
     drawing = [number for number, line in enumerate(lines) if "layout/core.py" in line]
