@@ -111,28 +111,27 @@ XNSBI    SAEB   SAE    VSS    VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad
 XPSBI    SAEB   SAE    VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * write pulse end, the dummy wordline delayed in writes only
-* Six stages with narrow NMOS on every edge that DWL's rise pulls down and wide PMOS on the
-* others, so that the delay stretches at the slow-NMOS corners, where the cell's pass gate
-* writes slowly against its pull-up. At sf_cold the weak cell of benches/write_weak.sp flips
-* 0.82 ns after its wordline rises, DWL rises 0.22 ns after the wordline, and WSTOP takes
-* 0.45 ns more to the wordline's fall. The gate capacitor on WP3N is the trim of the margin
-* (69 ps at sf_cold without it). The NAND adds 0.5 fF to DWL's 12 fF and switches only in
-* writes.
+* The delay sits in two long-channel NMOS that pull down the edges of DWL's rise, so that it
+* grows at the slow-NMOS corners, where the cell's pass gate writes slowly against its pull-up.
+* Their length is the trim: at sf_cold the weak cell of benches/write_weak.sp flips 0.81 ns
+* after its wordline rises, DWL rises 0.22 ns after the wordline, and WSTOP takes 0.45 ns more
+* to the wordline's fall. Minimum widths elsewhere keep the delay to about 15 fC a write at tt,
+* half of what six 0.3u/0.8u stages with a gate capacitor drew for the same delay. The NAND
+* adds 0.5 fF to DWL's 12 fF and switches only in writes.
 XNWPA    WPN    DWL    WP_M   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNWPB    WP_M   WEF    VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPWPA    WPN    DWL    VDD    VDD  sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XPWPB    WPN    WEF    VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNWP2    WP2    WPN    VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPWP2    WP2    WPN    VDD    VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNWP3    WP3N   WP2    VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPWP3    WP3N   WP2    VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XCWP3    VSS    WP3N   VSS    VSS  sg13_lv_nmos w=0.8u l=0.8u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ pulse trim
-XNWP4    WP4    WP3N   VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPWP4    WP4    WP3N   VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNWP5    WP5N   WP4    VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPWP5    WP5N   WP4    VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPWPB    WPN    WEF    VDD    VDD  sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XNWP2    WP2    WPN    VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPWP2    WP2    WPN    VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNWP3    WP3N   WP2    VSS    VSS  sg13_lv_nmos w=0.15u l=0.75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pulse trim
+XPWP3    WP3N   WP2    VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNWP4    WP4    WP3N   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPWP4    WP4    WP3N   VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNWP5    WP5N   WP4    VSS    VSS  sg13_lv_nmos w=0.15u l=0.75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ pulse trim
+XPWP5    WP5N   WP4    VDD    VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNWP6    WSTOP  WP5N   VSS    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPWP6    WSTOP  WP5N   VDD    VDD  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ the STOPB pair
+XPWP6    WSTOP  WP5N   VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ the STOPB pair
 
 * wordline pulse end, at DWLEN in a read and at WSTOP in a write
 XNSTPA   STOPB  DWLEN  STP_M  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
