@@ -14,9 +14,10 @@ Sahrix write-weak cells: each written both ways by the slice
 * one sigma of delvto as A/sqrt(W L) and of factuo as B/sqrt(W L), W and L in um: A 3.9 mV um
 * and B 0.5 % um for lv NMOS, A 2.2 mV um and B 0.33 % um for lv PMOS. The pass gate
 * (0.28u x 0.13u) then has 20.4 mV and 2.62 %, the pull-up (0.15u x 0.13u) 15.8 mV and 2.36 %.
-* Both terms are taken at 5 sigma at once, which lowers the pass gate's current by more than
-* 5 sigma of its whole spread with the kit's width and length terms (4 nm and 2 nm) as well.
-* A positive delvto weakens either kind, so the pull-up's is negative.
+* Both terms are taken at 5 sigma at once. At tt that moves the pass gate's current by -31 % and
+* the pull-up's by +28 %, beyond 5 sigma of each one's whole spread with the kit's width and
+* length terms (4 nm and 2 nm) included, 25.5 % and 24 %. A positive delvto weakens either
+* kind, so the pull-up's is negative.
 .param weak_pass_dvt = {5 * 3.9e-3 / sqrt(0.28 * 0.13)}
 .param weak_pass_beta = {1 - 5 * 5e-3 / sqrt(0.28 * 0.13)}
 .param weak_pull_dvt = {-5 * 2.2e-3 / sqrt(0.15 * 0.13)}

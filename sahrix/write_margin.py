@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sahrix.measure import WaveError, check_supply, clock_edge, crossings, first_crossing
+from sahrix.measure import check_supply, clock_edge, crossings, first_crossing
 from sahrix.pattern import WEAK_CELLS, COLUMNS
 
 #-------------------------------------------------------------------------------
