@@ -15,8 +15,8 @@ the design carries and the test or run that covers it. Findings R2-1 and R2-2 co
 reading of the plan and are entered here in the same form. Findings FR-1 to FR-6 come from a review of the
 first cut, by simulation and by reading. FR-4, FR-7 and FR-8 concern the model and the logic and
 are not repaired yet. Findings SR-1 to SR-11 come from a review of the slice with its first drawn
-core. SR-5, SR-6 and SR-11 (bench time, crossings on the final circuits and a write-weak cell) are
-not repaired yet, and SR-1 only in part.
+core. SR-5 and SR-6 (bench time and crossings on the final circuits) are not repaired yet, and
+SR-1 only in part.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +234,16 @@ not repaired yet, and SR-1 only in part.
      - The calibration SAE ends at least 0.3 ns before CLK falls at ss_cold, and CAL passes an
        input latch as CE and WE do.
      - ``doc/calibration.rst`` (window by corner); ``offset`` (``cal_decision_time``).
+   * - SR-11
+     - The write pulse had its margin shown on nominal cells only, in the march and power benches,
+       which run without mismatch.
+     - serious
+     - The write wordline is ended by the dummy wordline through a six-stage delay that switches
+       in writes only, sized on four slice cells with their pass gates 5 sigma weak and their
+       pull-ups 5 sigma strong (the kit's threshold and current-factor terms). The least margin
+       is 179 ps, at sf_cold.
+     - ``make write-weak`` at the five corners and the five crossings (``doc/write_margin.rst``);
+       ``tests/test_write_margin.py``.
 
 2. Recorded runs
 ----------------
