@@ -247,10 +247,11 @@ time) only in part.
      - The write pulse had its margin shown on nominal cells only, in the march and power benches,
        which run without mismatch.
      - serious
-     - The write wordline is ended by the dummy wordline through a six-stage delay that switches
-       in writes only, sized on four slice cells with their pass gates 5 sigma weak and their
-       pull-ups 5 sigma strong (the kit's threshold and current-factor terms). The least margin
-       is 179 ps, at sf_cold.
+     - A slice bench writes four cells with their pass gates 5 sigma weak and their pull-ups
+       5 sigma strong (the kit's threshold and current-factor terms) both ways. The write
+       wordline stays up until CLK falls, which leaves at least 1.53 ns of margin (sf_cold). A
+       pulse ended from the dummy wordline left 179 ps and cost more charge than it saved on the
+       compact core, so it was not kept.
      - ``make write-weak`` at the five corners and the five crossings (``doc/write_margin.rst``);
        ``tests/test_write_margin.py``.
 

@@ -9,25 +9,16 @@ Sahrix write margin
 1. Write pulse
 --------------
 
-In a write the wordline rises as in a read and is ended by WSTOP, the dummy wordline (DWL)
-delayed through six stages in ``ctrl`` (section "write pulse end"). The first stage is a NAND of
-DWL and WEF, so the delay switches in writes only. STOPB, which ends WLEN, falls once DWLEN is high
-and either WEFB (a read) or WSTOP (a write) is high, so a read's wordline pulse is the same as
-before. The dummy wordline keeps its meaning: it rises with the real wordline, about 0.2 ns after
-it at sf_cold, in reads and writes alike. WEN and CSEL_EN still fall with CLK, after the
-wordline, so the selected bitline is held low through the wordline's fall.
+In a write the wordline rises as in a read and stays up until CLK falls, when WLEN falls with the
+cycle-active gate. WEN and CSEL_EN fall with CLK too, and PRE_N falls only once the dummy wordline
+is low, so the selected bitline is held low through the wordline's fall and no wordline overlaps
+the precharge. The write driver pulls the data line low through the selected mux gate. At sf_cold
+the selected bitline reaches 10 % of VDD 0.21 ns after the wordline rises, and a write-weak cell
+needs about another 0.5 ns to flip against its pull-up.
 
-The march on commit d174884 (``signoff sim signoff/sahrix.toml march``, extracted core) made no
-bit error at sf_cold or ss_cold. Its least differential at SAE was 104.5 mV at sf_cold and
-102.1 mV at ss_cold, against 103.3 and 100.8 mV in the clean-clone ``.ci/run`` of commit d304b57,
-as the delay's NAND slows DWL, and with it SAE, slightly. Access was 1.60 and 1.98 ns, as before.
-
-The delay lies in two NMOS of 0.15 um by 0.75 um, which pull down the edges of DWL's rise, so it
-grows at the slow-NMOS corners, where the cell's pass gate writes slowly against its pull-up. Their
-length is the trim. Every other device is of minimum or near-minimum width, so the delay draws
-about 15 fC a write at tt (a run of the delay alone while designing). The write driver was not resized. At sf_cold the selected bitline
-reaches 10 % of VDD 0.21 ns after the wordline rises, and the weak cell needs another 0.6 ns to
-flip against its pull-up, so a faster driver would gain little.
+Ending the write wordline once the cell has flipped, from the dummy wordline through a delay, was
+built and measured (section 5). On the compact core it saves no charge, because a half-selected
+bitline is discharged within about 0.2 ns of the wordline either way, so the pulse was not kept.
 
 2. Write-weak cell
 ------------------
@@ -99,44 +90,46 @@ weak cell does not hold its value at the end of its cycle or a margin is not pos
 4. Margin by corner
 -------------------
 
-The following table comes from ``make write-weak`` on commit d174884, from the schematic cells
+The following table comes from ``make write-weak`` on commit 27300e5, from the schematic cells
 with the extracted core. Each row is the write of that direction with the least margin over the
 four columns. Every weak cell held its new value.
 
-============  =======  ======  =========  =========  ===========
-Corner        Written  Column  Flip (ns)  Fall (ns)  Margin (ns)
-============  =======  ======  =========  =========  ===========
-tt            0        0       0.225      0.039      0.583
-tt            1        3       0.229      0.038      0.583
-ss_cold       0        0       0.472      0.056      0.751
-ss_cold       1        3       0.467      0.056      0.772
-ff_hot        0        3       0.151      0.031      0.463
-ff_hot        1        3       0.153      0.031      0.461
-sf_cold       0        1       0.808      0.048      0.179
-sf_cold       1        3       0.782      0.049      0.210
-fs_hot        0        3       0.255      0.048      0.790
-fs_hot        1        3       0.257      0.050      0.791
-ff_hot_low    0        3       0.254      0.043      0.588
-ff_hot_low    1        3       0.256      0.042      0.587
-ss_hot        0        3       0.412      0.061      0.875
-ss_hot        1        3       0.413      0.061      0.885
-ff_cold_high  0        3       0.141      0.027      0.400
-ff_cold_high  1        3       0.143      0.027      0.399
-ss_bcs        0        0       0.458      0.054      0.762
-ss_bcs        1        3       0.460      0.053      0.774
-ff_wcs        0        3       0.156      0.032      0.458
-ff_wcs        1        3       0.158      0.032      0.456
-============  =======  ======  =========  =========  ===========
+============  =======  ======  =========  =========  ===========  ======
+Corner        Written  Column  Flip (ns)  Fall (ns)  Margin (ns)  Errors
+============  =======  ======  =========  =========  ===========  ======
+tt            0        3       0.247      0.039      2.106        0
+tt            1        3       0.250      0.038      2.104        0
+ss_cold       0        3       0.514      0.055      1.748        0
+ss_cold       1        3       0.502      0.056      1.762        0
+ff_hot        0        3       0.164      0.031      2.222        0
+ff_hot        1        3       0.166      0.031      2.220        0
+sf_cold       0        1       0.763      0.048      1.534        0
+sf_cold       1        3       0.691      0.048      1.607        0
+fs_hot        0        3       0.291      0.048      2.021        0
+fs_hot        1        3       0.293      0.048      2.021        0
+ff_hot_low    0        3       0.271      0.043      2.065        0
+ff_hot_low    1        3       0.273      0.043      2.063        0
+ss_hot        0        3       0.453      0.058      1.812        0
+ss_hot        1        3       0.448      0.059      1.818        0
+ff_cold_high  0        3       0.155      0.027      2.242        0
+ff_cold_high  1        3       0.155      0.027      2.242        0
+ss_bcs        0        3       0.498      0.053      1.770        0
+ss_bcs        1        3       0.481      0.053      1.788        0
+ff_wcs        0        3       0.169      0.033      2.215        0
+ff_wcs        1        3       0.170      0.033      2.214        0
+============  =======  ======  =========  =========  ===========  ======
 
-The least margin is 179 ps, at sf_cold. There the weak cell flips 3.6 times later than at tt, while
-the pulse grows only from 0.85 to 1.04 ns, so at every other corner the wordline stays up well
-after the cell has flipped.
+The least margin is 1.53 ns, at sf_cold, where the weak cell flips about three times later than at
+tt.
 
 5. Charge
 ---------
 
 The next table compares the power bench at tt (``signoff sim signoff/sahrix.toml power --corner
-tt``, extracted core) before and after the write wordline was ended.
+tt``, extracted core) with the write wordline up until CLK falls and with it ended by two forms of
+the delay, all three on the control before its dummy path was made smaller. With the delay in two
+long-channel NMOS the least margin of the weak cell was 179 ps, at sf_cold (``make write-weak`` on
+commit d174884).
 
 .. list-table::
    :header-rows: 1

@@ -35,9 +35,9 @@ ladder stands upright beside the sense amplifier, 38.2 by 78.4 um in all
 that exclude each other, and once one of them has fired a series PMOS on the data-line side of the
 losing pass device cuts that side from its data line. The sense timer follows a dummy wordline,
 ends the wordline pulse and turns the mux off at about SAE (`doc/sense_timing.rst`). In a write the
-dummy wordline, delayed through six stages, ends the wordline pulse, and a cell with its pass gates
-5 sigma weak and its pull-ups 5 sigma strong flips with at least 179 ps to spare at every corner
-and crossing (`make write-weak`, `doc/write_margin.rst`). Calibration
+wordline stays up until CLK falls, and a cell with its pass gates 5 sigma weak and its pull-ups
+5 sigma strong flips with at least 1.53 ns to spare at every corner and crossing (`make
+write-weak`, `doc/write_margin.rst`). Calibration
 reads run no dummy path, wordline or column select, and SAE has its own window in them, from PRE_N
 risen to at least 0.3 ns before CLK falls (`doc/calibration.rst`).
 
