@@ -132,8 +132,8 @@ time) only in part.
      - The four-stage SAE chain is removed and SAE follows the dummy wordline. The dummy path ends
        the WLEN pulse in a read (STOPB from DWLEN), and CSEL_EN falls from the dummy row gate, so
        the wordline falls and the mux turns off at about SAE. The row decoder is skewed for a fast
-       reset. A gate capacitor on the dummy WLEN gate's output sets the window on the extracted
-       core, from the need of a -5 sigma cell against the trimmed offset
+       reset. A delay after the dummy WLEN gate (a gate capacitor, and since the leaner control four
+       small inverters) sets the window on the extracted core, from the need of a -5 sigma cell against the trimmed offset
        (``doc/sense_timing.rst``). The selected bitline still swings about three times the
        differential at SAE (``doc/failures.rst``).
      - ``march`` figures ``dv_sae_mv``, ``dv_sae_max_mv`` and ``bl_swing_mv`` at every corner;
@@ -181,8 +181,11 @@ time) only in part.
        full-swing first cut, because the first drawn core holds 836 fF of wiring and the control
        draws 447 to 496 fC a read cycle.
      - serious
-     - A charge meter with a supply a block, and a compact core on the column pitch with the
-       selects kept off the bitlines. The leaner control and the ended write wordline come next.
+     - A charge meter with a supply a block, a compact core on the column pitch with the selects
+       kept off the bitlines, and a leaner control (a smaller dummy path, the window set by small
+       inverters), which took the control from 376 to 315 fC a read at tt. An ended write
+       wordline saved nothing on the compact core and was not kept. Row 6 is still open at
+       143.9 uA; the sense amplifier's output stage takes about 145 fC of a read.
      - ``make charge`` (``doc/charge.rst``); ``make pairs``; ``power`` in CI (row 6, open).
    * - SR-2
      - At ss_cold every calibration decision 1 mV past the trip point came after CLK fell, where

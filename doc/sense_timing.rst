@@ -12,10 +12,11 @@ Sahrix sense timing
 The dummy path in ``ctrl`` times the whole read. The dummy wordline enable (DWLEN) follows WLEN
 and ends the WLEN pulse in a read through STOPB, so the selected wordline falls at about SAE. The
 dummy row gate (DRWN) turns CSEL_EN off through an OAI gate in a read, so the column mux is off as
-the latch fires. SAE follows the dummy wordline through one NAND2 and the SAE inverter. A gate
-capacitor on the output of the dummy WLEN gate (XNDCT, 2u x 0.8u) delays DWLEN, and so moves the
-wordline's fall, CSEL_EN's fall and SAE together. It is the trim of the window, set on the extracted
-core. The first cut's four-stage SAE chain is gone, and so is the full-swing read.
+the latch fires. SAE follows the dummy wordline through one NAND2 and the SAE inverter. Four small
+inverters (0.3 um wide, 0.19 um long) between the dummy WLEN gate and the DWLEN driver delay DWLEN,
+and so move the wordline's fall, CSEL_EN's fall and SAE together. They are the trim of the window,
+set on the extracted core. A gate capacitor on the dummy gate's output did the same before and took
+about 20 fC a cycle (``doc/charge.rst``, section 6). The first cut's four-stage SAE chain is gone, and so is the full-swing read.
 
 2. Differential needed
 ----------------------
