@@ -56,20 +56,20 @@ crossings that the specification's ranges allow. They are defined in ``benches/c
 ----------
 
 The table below was printed by ``char/crossings.py`` from the logs of these commands, run on the
-circuits and drawn core of commit de67850:
+circuits and drawn core of commit 14d5947:
 
 .. code-block:: sh
 
    make crossings            # block benches and the sense bench
-   make crossing-marches     # the march at each crossing
+   make crossing-marches     # the march at each crossing, and at ss_cold
 
-The ss_cold march is the one of the clean-clone ``.ci/run`` of commit de67850 and is not repeated
-here.
+The ss_cold block benches are the ss_cold targets of ``make blocks``, run on the same commit. The sense bench was not
+run at ss_cold, where the march of the sign-off covers the read.
 
 Every block bench and every slice run at the crossings passed, with no bit error and no wrong
-read. The least differential at SAE of the march, 61.9 mV at ss_hot, stays above the
-specification's 60 mV, and the slowest access, 2.63 ns at ss_hot, below its 3.0 ns. The table
-gives the figures as the benches print them.
+read. The least differential at SAE of the march, 94.3 mV at ss_cold and 96.4 mV at ss_hot among
+the crossings, stays above the specification's 60 mV, and the slowest access, 1.96 ns at ss_hot,
+below its 3.0 ns. The table gives the figures as the benches print them.
 
 =========  ============  =======  ==================================================================================================
 Bench      Corner        Status   Figures
@@ -80,36 +80,36 @@ icell      ss_hot        passed   icell_ua=37.2649
 icell      ff_cold_high  passed   icell_ua=115.169
 icell      ss_bcs        passed   icell_ua=37.7
 icell      ff_wcs        passed   icell_ua=101.222
-cbl        ss_cold       passed   cbl_ff=16.5855 cdl_ff=30.0827 cdl_sel_ff=47.5036
-cbl        ff_hot_low    passed   cbl_ff=15.4954 cdl_ff=27.8814 cdl_sel_ff=44.2642
-cbl        ss_hot        passed   cbl_ff=15.7915 cdl_ff=28.2274 cdl_sel_ff=44.8287
-cbl        ff_cold_high  passed   cbl_ff=15.2679 cdl_ff=27.667 cdl_sel_ff=43.874
-cbl        ss_bcs        passed   cbl_ff=14.7935 cdl_ff=26.0827 cdl_sel_ff=41.7116
-cbl        ff_wcs        passed   cbl_ff=16.2395 cdl_ff=29.7698 cdl_sel_ff=46.9185
-rowdec     ss_cold       passed   t_wl_ns=0.376579 t_wl_fall_ns=0.248629 rowdec_failures=0
-rowdec     ff_hot_low    passed   t_wl_ns=0.247026 t_wl_fall_ns=0.158512 rowdec_failures=0
-rowdec     ss_hot        passed   t_wl_ns=0.36902 t_wl_fall_ns=0.242348 rowdec_failures=0
-rowdec     ff_cold_high  passed   t_wl_ns=0.16708 t_wl_fall_ns=0.112322 rowdec_failures=0
-rowdec     ss_bcs        passed   t_wl_ns=0.366751 t_wl_fall_ns=0.243232 rowdec_failures=0
-rowdec     ff_wcs        passed   t_wl_ns=0.179664 t_wl_fall_ns=0.117219 rowdec_failures=0
-precharge  ss_cold       passed   t_restore_ns=0.329873 t_restore_bl_ns=0.201244 dv_eq_mv=0.000143511
-precharge  ff_hot_low    passed   t_restore_ns=0.209984 t_restore_bl_ns=0.131419 dv_eq_mv=0.000104702
-precharge  ss_hot        passed   t_restore_ns=0.327617 t_restore_bl_ns=0.200672 dv_eq_mv=0.000281103
-precharge  ff_cold_high  passed   t_restore_ns=0.151537 t_restore_bl_ns=0.0966748 dv_eq_mv=2.95554E-05
-precharge  ss_bcs        passed   t_restore_ns=0.292957 t_restore_bl_ns=0.184612 dv_eq_mv=0.000138705
-precharge  ff_wcs        passed   t_restore_ns=0.172725 t_restore_bl_ns=0.106867 dv_eq_mv=5.3966E-05
-write      ss_cold       passed   t_write1_ns=0.608754 t_write0_ns=0.532451 write_failures=0
-write      ff_hot_low    passed   t_write1_ns=0.3778 t_write0_ns=0.33356 write_failures=0
-write      ss_hot        passed   t_write1_ns=0.586564 t_write0_ns=0.512341 write_failures=0
-write      ff_cold_high  passed   t_write1_ns=0.259213 t_write0_ns=0.218511 write_failures=0
-write      ss_bcs        passed   t_write1_ns=0.585117 t_write0_ns=0.505502 write_failures=0
-write      ff_wcs        passed   t_write1_ns=0.277117 t_write0_ns=0.240721 write_failures=0
-read       ss_cold       passed   read_bump_mv=100.202 read_failures=0
-read       ff_hot_low    passed   read_bump_mv=146.589 read_failures=0
-read       ss_hot        passed   read_bump_mv=113.097 read_failures=0
-read       ff_cold_high  passed   read_bump_mv=177.408 read_failures=0
-read       ss_bcs        passed   read_bump_mv=99.8228 read_failures=0
-read       ff_wcs        passed   read_bump_mv=196.547 read_failures=0
+cbl        ss_cold       passed   cbl_ff=16.5855 cdl_ff=30.0828 cdl_sel_ff=47.5028
+cbl        ff_hot_low    passed   cbl_ff=15.4954 cdl_ff=27.8814 cdl_sel_ff=44.2634
+cbl        ss_hot        passed   cbl_ff=15.7915 cdl_ff=28.2274 cdl_sel_ff=44.8279
+cbl        ff_cold_high  passed   cbl_ff=15.2679 cdl_ff=27.667 cdl_sel_ff=43.8734
+cbl        ss_bcs        passed   cbl_ff=14.7935 cdl_ff=26.0828 cdl_sel_ff=41.7108
+cbl        ff_wcs        passed   cbl_ff=16.2395 cdl_ff=29.7699 cdl_sel_ff=46.918
+rowdec     ss_cold       passed   t_wl_ns=0.34042 t_wl_fall_ns=0.25915 rowdec_failures=0
+rowdec     ff_hot_low    passed   t_wl_ns=0.221186 t_wl_fall_ns=0.163809 rowdec_failures=0
+rowdec     ss_hot        passed   t_wl_ns=0.332422 t_wl_fall_ns=0.254522 rowdec_failures=0
+rowdec     ff_cold_high  passed   t_wl_ns=0.148446 t_wl_fall_ns=0.113889 rowdec_failures=0
+rowdec     ss_bcs        passed   t_wl_ns=0.331139 t_wl_fall_ns=0.25334 rowdec_failures=0
+rowdec     ff_wcs        passed   t_wl_ns=0.160338 t_wl_fall_ns=0.120653 rowdec_failures=0
+precharge  ss_cold       passed   t_restore_ns=0.329902 t_restore_bl_ns=0.201392 dv_eq_mv=0.000143536
+precharge  ff_hot_low    passed   t_restore_ns=0.210067 t_restore_bl_ns=0.131462 dv_eq_mv=0.000104704
+precharge  ss_hot        passed   t_restore_ns=0.327669 t_restore_bl_ns=0.200839 dv_eq_mv=0.000281162
+precharge  ff_cold_high  passed   t_restore_ns=0.151564 t_restore_bl_ns=0.0966796 dv_eq_mv=2.95555E-05
+precharge  ss_bcs        passed   t_restore_ns=0.292988 t_restore_bl_ns=0.184751 dv_eq_mv=0.000138718
+precharge  ff_wcs        passed   t_restore_ns=0.172768 t_restore_bl_ns=0.106878 dv_eq_mv=5.39663E-05
+write      ss_cold       passed   t_write1_ns=0.609284 t_write0_ns=0.533067 write_failures=0
+write      ff_hot_low    passed   t_write1_ns=0.377692 t_write0_ns=0.333553 write_failures=0
+write      ss_hot        passed   t_write1_ns=0.586911 t_write0_ns=0.512779 write_failures=0
+write      ff_cold_high  passed   t_write1_ns=0.259405 t_write0_ns=0.218616 write_failures=0
+write      ss_bcs        passed   t_write1_ns=0.585732 t_write0_ns=0.506195 write_failures=0
+write      ff_wcs        passed   t_write1_ns=0.277015 t_write0_ns=0.240661 write_failures=0
+read       ss_cold       passed   read_bump_mv=100.045 read_failures=0
+read       ff_hot_low    passed   read_bump_mv=146.354 read_failures=0
+read       ss_hot        passed   read_bump_mv=112.557 read_failures=0
+read       ff_cold_high  passed   read_bump_mv=177.067 read_failures=0
+read       ss_bcs        passed   read_bump_mv=99.6974 read_failures=0
+read       ff_wcs        passed   read_bump_mv=196.122 read_failures=0
 inlatch    ss_cold       passed   t_latch_ns=0.205332 t_open_ns=0.249042 latch_failures=0
 inlatch    ff_hot_low    passed   t_latch_ns=0.128928 t_open_ns=0.154843 latch_failures=0
 inlatch    ss_hot        passed   t_latch_ns=0.203404 t_open_ns=0.246163 latch_failures=0
@@ -117,32 +117,33 @@ inlatch    ff_cold_high  passed   t_latch_ns=0.0894665 t_open_ns=0.108429 latch_
 inlatch    ss_bcs        passed   t_latch_ns=0.205332 t_open_ns=0.249042 latch_failures=0
 inlatch    ff_wcs        passed   t_latch_ns=0.0946748 t_open_ns=0.114308 latch_failures=0
 sense      ss_cold       not run
-sense      ff_hot_low    ran      dv_min_mv=102.76 dv_one_mv=103.47 dv_zero_mv=102.76 access_ns=1.6357 bl_swing_mv=291.35 errors=0
-sense      ss_hot        ran      dv_min_mv=73.521 dv_one_mv=73.521 dv_zero_mv=73.764 access_ns=2.5646 bl_swing_mv=262.09 errors=0
-sense      ff_cold_high  ran      dv_min_mv=133.29 dv_one_mv=133.61 dv_zero_mv=133.29 access_ns=1.041 bl_swing_mv=373.59 errors=0
-sense      ss_bcs        ran      dv_min_mv=84.045 dv_one_mv=84.045 dv_zero_mv=84.602 access_ns=2.4521 bl_swing_mv=261.77 errors=0
-sense      ff_wcs        ran      dv_min_mv=120.45 dv_one_mv=121.29 dv_zero_mv=120.45 access_ns=1.1709 bl_swing_mv=359.89 errors=0
-march      ss_cold       not run
-march      ff_hot_low    ran      bit_errors=0 access_ns=1.6517 dv_sae_mv=95.15 dv_sae_max_mv=103.44 bl_swing_mv=300.8 cal_clocks=6
-march      ss_hot        ran      bit_errors=0 access_ns=2.6278 dv_sae_mv=61.88 dv_sae_max_mv=91.26 bl_swing_mv=274.6 cal_clocks=5
-march      ff_cold_high  ran      bit_errors=0 access_ns=1.0487 dv_sae_mv=125.18 dv_sae_max_mv=135.3 bl_swing_mv=387.9 cal_clocks=6
-march      ss_bcs        ran      bit_errors=0 access_ns=2.5006 dv_sae_mv=74.31 dv_sae_max_mv=92.76 bl_swing_mv=269.9 cal_clocks=5
-march      ff_wcs        ran      bit_errors=0 access_ns=1.1808 dv_sae_mv=112.44 dv_sae_max_mv=121.36 bl_swing_mv=372.4 cal_clocks=6
+sense      ff_hot_low    ran      dv_min_mv=108.95 dv_one_mv=122.07 dv_zero_mv=108.95 access_ns=1.2375 bl_swing_mv=228.05 errors=0
+sense      ss_hot        ran      dv_min_mv=107.09 dv_one_mv=119.38 dv_zero_mv=107.09 access_ns=1.9336 bl_swing_mv=221.73 errors=0
+sense      ff_cold_high  ran      dv_min_mv=133.89 dv_one_mv=150.07 dv_zero_mv=133.89 access_ns=0.7876 bl_swing_mv=297.8 errors=0
+sense      ss_bcs        ran      dv_min_mv=110.28 dv_one_mv=123.19 dv_zero_mv=110.28 access_ns=1.8875 bl_swing_mv=212.27 errors=0
+sense      ff_wcs        ran      dv_min_mv=130.14 dv_one_mv=145.46 dv_zero_mv=130.14 access_ns=0.87846 bl_swing_mv=291.85 errors=0
+march      ss_cold       ran      bit_errors=0 access_ns=1.9236 dv_sae_mv=94.33 dv_sae_max_mv=119.92 bl_swing_mv=205.1 cal_clocks=6
+march      ff_hot_low    ran      bit_errors=0 access_ns=1.2566 dv_sae_mv=97.74 dv_sae_max_mv=126.99 bl_swing_mv=228.1 cal_clocks=6
+march      ss_hot        ran      bit_errors=0 access_ns=1.9638 dv_sae_mv=96.4 dv_sae_max_mv=123.92 bl_swing_mv=224.3 cal_clocks=6
+march      ff_cold_high  ran      bit_errors=0 access_ns=0.7983 dv_sae_mv=119.63 dv_sae_max_mv=155.56 bl_swing_mv=300 cal_clocks=6
+march      ss_bcs        ran      bit_errors=0 access_ns=1.9178 dv_sae_mv=98.82 dv_sae_max_mv=128.37 bl_swing_mv=218.9 cal_clocks=6
+march      ff_wcs        ran      bit_errors=0 access_ns=0.8913 dv_sae_mv=117.59 dv_sae_max_mv=151.19 bl_swing_mv=293.3 cal_clocks=6
 =========  ============  =======  ==================================================================================================
 
 3. March with mismatch
 ----------------------
 
 The march was run with the kit's mismatch sections at ss_cold and sf_cold, three fixed seeds each,
-outside CI, on commit 3aebef8 (the faster latch and the retimed window) and on the extracted core:
+outside CI, on the circuits of commit 14d5947 and on the extracted core:
 
 .. code-block:: sh
 
-   signoff sim signoff/sahrix.toml march --corner ss_cold --samples 3 -j 4
-   signoff sim signoff/sahrix.toml march --corner sf_cold --samples 3 -j 4
+   signoff sim signoff/sahrix.toml march --corner ss_cold --samples 3 -j 3
+   signoff sim signoff/sahrix.toml march --corner sf_cold --samples 3 -j 3
 
 Every seed wrote and read the whole pattern without a bit error. The following table gives each
-seed's figures.
+seed's figures. Without mismatch the same march gives 94.3 mV (ss_cold) and 88.2 mV (sf_cold) as
+the least differential at SAE.
 
 .. list-table::
    :header-rows: 1
@@ -154,45 +155,31 @@ seed's figures.
      - Access
    * - ss_cold, 1
      - 0
-     - 66.3 mV
-     - 104.2 mV
-     - 2.03 ns
+     - 91.2 mV
+     - 131.3 mV
+     - 1.92 ns
    * - ss_cold, 2
      - 0
-     - 68.5 mV
-     - 93.8 mV
-     - 2.02 ns
+     - 86.3 mV
+     - 119.1 mV
+     - 1.89 ns
    * - ss_cold, 3
      - 0
-     - 72.3 mV
-     - 95.0 mV
-     - 2.04 ns
+     - 101.8 mV
+     - 142.0 mV
+     - 1.95 ns
    * - sf_cold, 1
      - 0
-     - 70.6 mV
-     - 107.1 mV
-     - 1.64 ns
+     - 86.4 mV
+     - 124.6 mV
+     - 1.53 ns
    * - sf_cold, 2
      - 0
-     - 71.3 mV
-     - 96.0 mV
-     - 1.63 ns
+     - 84.3 mV
+     - 114.2 mV
+     - 1.51 ns
    * - sf_cold, 3
      - 0
-     - 73.8 mV
-     - 95.8 mV
-     - 1.65 ns
-
-On the circuits of commit de67850 only seed 3 had finished (0 errors, 65.1 mV least at ss_cold and
-73.3 mV at sf_cold); seeds 1 and 2 ran at the lowest priority beside a whole CI run and were stopped
-by the bench's 90-minute limit.
-
-4. Rerun on the faster latch
-----------------------------
-
-The tables of section 2 were made on the circuits of commit de67850. Commit 3aebef8 doubled the
-latch, drove DOUT directly, added the latch-node precharge and shortened the window trim. Of the
-crossings only the march at ss_hot, the one with the least differential before, was run again
-(``signoff sim benches/crossings.toml march --corner ss_hot``, extracted core): no bit error, 78.6 mV least and
-90.5 mV largest at SAE, 2.08 ns access, 256 mV of bitline swing and 5 clocks to CAL_DONE. The block
-benches, the sense bench and the other four crossing marches were not repeated.
+     - 94.3 mV
+     - 134.0 mV
+     - 1.56 ns

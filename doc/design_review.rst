@@ -15,8 +15,7 @@ the design carries and the test or run that covers it. Findings R2-1 and R2-2 co
 reading of the plan and are entered here in the same form. Findings FR-1 to FR-6 come from a review of the
 first cut, by simulation and by reading. FR-4, FR-7 and FR-8 concern the model and the logic and
 are not repaired yet. Findings SR-1 to SR-11 come from a review of the slice with its first drawn
-core. SR-6 (crossings on the final circuits) is not repaired yet, and SR-1 and SR-5 (bench
-time) only in part.
+core. SR-1 and SR-5 (supply current and bench time) are repaired only in part.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +218,14 @@ time) only in part.
        state that it leaves, and its searches start nearer their trip points. Every sign-off deck
        prints the CPU time of its ngspice process. The total is not yet under 150 CPU-minutes.
      - ``char/bench_time.py`` (``make bench-time``, ``tests/test_bench_time.py``); section 2.
+   * - SR-6
+     - The crossing table held results of commit de67850, taken before the latch, the output
+       stage and the timer changed.
+     - minor
+     - The block benches, the sense bench and the march were run again at every crossing on the
+       circuits of commit 14d5947, and the march with three mismatch seeds at ss_cold and sf_cold.
+       Every run made no bit error, and the least differential at SAE was 84.3 mV (sf_cold, seed 2).
+     - ``make crossings`` and ``make crossing-marches`` (``doc/crossings.rst``).
    * - SR-7
      - An early calibration SAE decided with the precharge still on and a column attached.
      - serious
