@@ -216,7 +216,8 @@ core. SR-1 and SR-5 (supply current and bench time) are repaired only in part.
      - moderate
      - The offset bench simulates the power-up once for each drive and starts every read from the
        state that it leaves, and its searches start nearer their trip points. Every sign-off deck
-       prints the CPU time of its ngspice process. The total is not yet under 150 CPU-minutes.
+       prints the CPU time of its ngspice process. The benches took 178.2 CPU-minutes in the
+       clean-clone run of commit 1b29f73 (1,435 s on 8 cores), still above 150.
      - ``char/bench_time.py`` (``make bench-time``, ``tests/test_bench_time.py``); section 2.
    * - SR-6
      - The crossing table held results of commit de67850, taken before the latch, the output
@@ -452,3 +453,39 @@ solver is already KLU with gear integration. The same deck run directly with a 2
 bit error, the access time within 0.1 ps, the differentials at SAE within 0.05 mV and the swings
 within 0.9 mV, so the limit is kept. The stimulus changes the registers' inputs mid-cycle, where
 the read is active anyway, and no vector is saved that a measure does not use.
+
+The clean-clone ``.ci/run`` of commit 1b29f73, with the leaner control and the faster offset bench,
+took 1,435 s on 8 cores with no other run on the machine (``git clone -q . /tmp/ci && cd /tmp/ci &&
+CI=true HOME=$(mktemp -d) bash .ci/run``, exit 0), and the shell's ``time`` gave 179 min of user
+CPU time for the whole run. ``make bench-time`` on its folders gives the CPU-minutes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice runs
+     - CPU-minutes
+   * - ``offset``
+     - ss_cold and tt, 80 samples
+     - 1,389
+     - 83.5
+   * - ``march``
+     - five corners
+     - 5
+     - 85.6
+   * - ``power``
+     - tt
+     - 1
+     - 4.7
+   * - ``core_read`` (``sahrix_core``)
+     - five corners
+     - 5
+     - 4.5
+   * - Total
+     - 
+     - 1,400
+     - 178.2
+
+The sign-off benches stay above the 150 CPU-minutes that a 2-core machine allows, and the item
+stands in ``signoff/pending``.

@@ -41,46 +41,51 @@ write-weak`, `doc/write_margin.rst`). Calibration
 reads run no dummy path, wordline or column select, and SAE has its own window in them, from PRE_N
 risen to at least 0.3 ns before CLK falls (`doc/calibration.rst`).
 
-The following table gives the march figures of the clean-clone `.ci/run` of commit d304b57 on the
+The following table gives the march figures of the clean-clone `.ci/run` of commit 1b29f73 on the
 extracted core.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | 1. Bit errors of the march | 0 | 0 | 0 | 0 | 0 | 0 |
-| 2. Read access, CLK to DOUT | 3.0 ns max | 1.25 ns | 1.98 ns | 0.92 ns | 1.60 ns | 1.62 ns |
-| 3. Least differential at SAE | 60 mV min | 125.3 mV | 100.8 mV | 146.4 mV | 103.3 mV | 119.2 mV |
-| Largest differential at SAE | | 162.2 mV | 128.8 mV | 191.8 mV | 133.8 mV | 153.5 mV |
-| Largest selected-bitline swing while CLK is high | | 321 mV | 242 mV | 357 mV | 225 mV | 319 mV |
-| Largest swing of any bitline in a read | | 893 mV | 702 mV | 1,020 mV | 717 mV | 838 mV |
-| Largest swing of the losing data line in a read | | 417 mV | 344 mV | 492 mV | 377 mV | 364 mV |
+| 2. Read access, CLK to DOUT | 3.0 ns max | 1.21 ns | 1.92 ns | 0.89 ns | 1.54 ns | 1.57 ns |
+| 3. Least differential at SAE | 60 mV min | 108.9 mV | 94.3 mV | 122.9 mV | 88.2 mV | 105.6 mV |
+| Largest differential at SAE | | 141.7 mV | 119.9 mV | 162.2 mV | 114.1 mV | 135.8 mV |
+| Largest selected-bitline swing while CLK is high | | 278 mV | 205 mV | 312 mV | 173 mV | 282 mV |
+| Largest swing of any bitline in a read | | 777 mV | 614 mV | 891 mV | 582 mV | 743 mV |
+| Largest swing of the losing data line in a read | | 408 mV | 339 mV | 482 mV | 369 mV | 355 mV |
 | 7. Clocks to CAL_DONE | 8 max | 6 | 6 | 6 | 6 | 6 |
 
-The losing data line swings 2.4 to 2.8 times the largest differential at SAE, against 6.1 times at
+The losing data line swings 2.6 to 3.2 times the largest differential at SAE, against 6.1 times at
 ss_cold on the first drawn core, because the latch no longer drains it once it has decided. It
 still droops through both pass paths before the exclusive set or reset may cut the loser. A
-half-selected bitline swings 5.3 to 5.5 times that differential: the compact core leaves each
-bitline about a fifth of its former wiring, and the wordline pulse was not shortened with it. Both
-stay above the twice that the architecture aims at and are listed in `signoff/pending`. The least
-differential at SAE, 100.8 mV at ss_cold, lies above the 70 to 90 mV that the trimmed offset asks
-for, so the sense window can be shortened. Access at ss_cold is 1.98 ns, against 2.12 ns before the
-latch channel was redrawn and 2.04 ns on the first drawn core. Access at tt, 1.25 ns, meets the
-stretch row of 2.2 ns.
+half-selected bitline swings 5.1 to 5.5 times that differential, because the compact core leaves
+each bitline about a fifth of its former wiring. Both stay above the twice that the architecture
+aims at and are listed in `signoff/pending`. The leaner control shortened the sense window, and
+the least differential at SAE, 88.2 mV at sf_cold, now lies within the 70 to 90 mV that the
+trimmed offset asks for (103.3 mV before). Access at ss_cold is 1.92 ns, against 1.98 ns before
+and the first cut's 1.69 ns, which stays open in `signoff/pending`. Access at tt, 1.21 ns, meets
+the stretch row of 2.2 ns.
 
 The offset bench bisects reads of the extracted core with 40 mismatch instances at each corner.
 The next table gives its figures from the same run.
 
 | Figure | Limit | ss_cold | tt |
 |---|---|---|---|
-| Uncalibrated offset sigma | | 5.58 mV | 5.85 mV |
-| Calibrated offset sigma | 4 mV max at tt (stretch) | 2.69 mV | 2.35 mV |
-| 4. Calibrated over uncalibrated sigma | 0.60 max at ss_cold | 0.482 | 0.402 |
-| 5. Largest calibrated offset | 25 mV max at ss_cold | 6.52 mV | 5.82 mV |
-| Instances that keep VC, VF or neither | | 21, 4, 15 | 23, 5, 12 |
+| Uncalibrated offset sigma | | 7.91 mV | 8.31 mV |
+| Calibrated offset sigma | 4 mV max at tt (stretch) | 4.73 mV | 4.73 mV |
+| 4. Calibrated over uncalibrated sigma | 0.60 max at ss_cold | 0.597 | 0.569 |
+| 5. Largest calibrated offset | 25 mV max at ss_cold | 12.86 mV | 13.73 mV |
+| Instances that keep VC, VF or neither | | 27, 2, 11 | 26, 5, 9 |
 | Reads with SETN and RSTN below VDD/2 at once (project row) | 0 max | 0 | 0 |
-| Calibration's growth of an offset, largest (project row) | 0.5 mV max | 0.162 mV | 0.141 mV |
-| Calibration decision 1 mV past the trip point (project row) | 2.4 ns max | 1.81 to 1.95 ns | 1.18 to 1.24 ns |
+| Calibration's growth of an offset, largest (project row) | 0.5 mV max | 0.141 mV | 0.123 mV |
+| Calibration decision 1 mV past the trip point (project row) | 2.4 ns max | 1.80 to 1.92 ns | 1.16 to 1.22 ns |
 
-Every row is met. Before the latch channel was redrawn, OUTL and OUTR coupled 12.2 fF to each
+Every row is met, row 4 only just, and the stretch row of the calibrated sigma at tt is missed.
+On the control before it was made leaner (clean-clone `.ci/run` of commit d304b57) the same bench
+gave 5.58 and 2.69 mV at ss_cold (ratio 0.482) and 2.35 mV at tt, with a largest calibrated offset
+of 6.52 mV. The VC step at SAE is unchanged (4.4 to 4.8 mV in both timings, `make vc-step` on
+commit 1b29f73), and the cause of the wider uncalibrated spread is not yet known
+(`doc/failures.rst`, `signoff/pending`). Before the latch channel was redrawn, OUTL and OUTR coupled 12.2 fF to each
 other, an input up to 3 mV past the latch's flip point did not resolve within the calibration
 window at ss_cold, and `cal_ctrl` read stale decisions near balance. In the clean-clone run of
 commit 7fa8c47 calibration then enlarged 5 ss_cold offsets by more than 0.5 mV (3.17 mV at most),
@@ -91,10 +96,10 @@ extraction lists its devices in another order: on commit 8323a95, before the sel
 moved, the ratio of row 4 was 0.523. On that commit the VC step in calibration reads agrees with
 that in reads within 4.8 % (`make vc-step`, `doc/calibration.rst`).
 
-The power bench of the clean-clone `.ci/run` of commit d304b57 gives 156.3 uA at tt (130 uA max,
-open), 1,048 fJ a read and 827 fJ a write. The charge meter (`make charge` on commit 5f9662c, the
-circuits of commit 8323a95, `doc/charge.rst`) splits a cycle by block: at tt the control takes
-376 fC of a read cycle and the core 381 fC, of 891 fC in all. The core bench of the
+The power bench of the clean-clone `.ci/run` of commit 1b29f73 gives 143.9 uA at tt (130 uA max,
+open), 969 fJ a read and 758 fJ a write. The charge meter (`make charge` on commit e30463c,
+`doc/charge.rst`) splits a cycle by block: at tt the control takes 315 fC of a read cycle and the
+core 361 fC, of 807 fC in all. The core bench of the
 extraction (`core_read`, reads of 60 mV on every column with every gate code) made no wrong
 decision at any of the five corners in the same run. The sign-off labels the slice figures
 "schematic" because every other cell of the slice is simulated from its netlist; the core in their
@@ -151,13 +156,14 @@ first row's march and power figures come from `signoff sim` of the march and pow
 commit df0c148, whose slice simulates the circuits of commit cf62cf4 (the swings of any bitline and
 of the data line were measured on those runs' waveforms by the march's post script of commit
 04dcea8). The second row's come from the clean-clone `.ci/run` of commit 7fa8c47 and the third
-row's from that of commit d304b57.
+row's from that of commit d304b57, and the fourth row's from that of commit 1b29f73.
 
 | Design | Access | Selected bitline | Any bitline | Losing data line | Read energy | Write energy | Supply current |
 |---|---|---|---|---|---|---|---|
 | First drawn core | 1.30 ns | 315 mV | 425 mV | 715 mV | 1,248 fJ | 1,173 fJ | 201.8 uA |
 | Compact core, exclusive latch with cut, calibration window | 1.33 ns | 325 mV | 895 mV | 438 mV | 1,109 fJ | 846 fJ | 162.9 uA |
 | Latch channel redrawn, selects shortened | 1.25 ns | 321 mV | 893 mV | 417 mV | 1,048 fJ | 827 fJ | 156.3 uA |
+| Leaner control, shorter window | 1.21 ns | 278 mV | 777 mV | 408 mV | 969 fJ | 758 fJ | 143.9 uA |
 
 Earlier designs of the read at tt, all from their whole runs, are compared in the next table.
 
