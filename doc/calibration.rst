@@ -349,7 +349,12 @@ with the redrawn latch channel, calibration reads decided by the latch nodes.
      - 4.244 mV
      - -4.8 %
 
-The steps agree within 10 % (largest 4.8 %). The run on commit 493d766, on the first drawing of the
+The steps agree within 10 % (largest 4.8 %). On commit 1b29f73, with the leaner control, whose
+device list gives the same seeds other instances, the same target gave 4.633 and 4.428 mV
+(-4.4 %), 4.763 and 4.560 mV (-4.3 %) and 4.493 and 4.692 mV (+4.4 %) for samples 10001 to
+10003. In the clean-clone ``.ci/run`` of that commit the uncalibrated sigma was 7.91 mV at ss_cold
+and 8.31 mV at tt, the calibrated sigma 4.73 mV at both (ratio 0.597 at ss_cold) and the largest
+calibrated offset 12.9 mV (``doc/failures.rst``). The run on commit 493d766, on the first drawing of the
 compact core with calibration reads decided by DOUT, gave the figures below.
 
 .. list-table::
