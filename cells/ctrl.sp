@@ -36,7 +36,7 @@ XPWFI    WEFB   WEF    VDD    VDD  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad
 * dummy wordline enable, a small copy of the WLEN gate, then the window delay
 * DWLEN starts the dummy path and ends the read wordline, so a delay here moves the wordline's
 * fall, CSEL_EN's fall and SAE together. The delay is four small inverters at 0.19 um, set for
-* about 85 mV at SAE at the weakest corner of the march. It replaced a gate capacitor on DENN,
+* about 88 mV at SAE at the weakest corner of the march (sf_cold). It replaced a gate capacitor on DENN,
 * which took about 20 fC a cycle and drove the DWLEN inverter with a slow edge.
 XNDENA   DENN   ACT    DEN_M  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as the WLEN NAND3, smaller
 XNDENB   DEN_M  VDD    DEN_K  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
