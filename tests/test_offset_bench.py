@@ -236,16 +236,31 @@ def test_run_starts_from_the_settled_state(bench):
     assert f".tran 10p 5n 0 {offset.STEP_LIMIT_PS}p\n" in deck
 
 
-def test_last_point_of_a_raw_file():
-    state = offset.last_point(CASES / "offset_settled.raw")
+
+# ngspice ASCII raw files typed out for the reader, two points each
+RAW_CASES = {
+    'offset_settled': 'Title: sahrix offset bench: settling\nDate: Fri Dec 25 16:22:17  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 6\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\ti(vdds)\tcurrent\n\t2\tv(vdd_core)\tvoltage\n\t3\tv(xcor.xlad_vc)\tvoltage\n\t4\tv(n.xcor.x0.nr1#i1)\tvoltage\n\t5\tv(XCOR.XSA_TAIL)\tvoltage\nValues:\n 0\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\n 1\t1.400000000000000e-08\n\t-4.100000000000000e-06\n\t1.080000000000000e+00\n\t4.775132490000000e-02\n\t6.273790000000000e-01\n\t7.417360000000000e-01\n\n',
+    'offset_settled_no_values': 'Title: sahrix offset bench: settling\nDate: Fri Dec 25 16:22:17  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 6\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\ti(vdds)\tcurrent\n\t2\tv(vdd_core)\tvoltage\n\t3\tv(xcor.xlad_vc)\tvoltage\n\t4\tv(n.xcor.x0.nr1#i1)\tvoltage\n\t5\tv(XCOR.XSA_TAIL)\tvoltage\n',
+    'offset_settled_short': 'Title: sahrix offset bench: settling\nDate: Fri Dec 25 16:22:17  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 6\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\ti(vdds)\tcurrent\n\t2\tv(vdd_core)\tvoltage\n\t3\tv(xcor.xlad_vc)\tvoltage\n\t4\tv(n.xcor.x0.nr1#i1)\tvoltage\n\t5\tv(XCOR.XSA_TAIL)\tvoltage\nValues:\n 0\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\t0.000000000000000e+00\n\n 1\t1.400000000000000e-08\n\t-4.100000000000000e-06\n\t1.080000000000000e+00\n\t4.775132490000000e-02\n\t6.273790000000000e-01\n',
+}
+
+
+def raw_case(tmp_path, name):
+    path = tmp_path / f"{name}.raw"
+    path.write_text(RAW_CASES[name])
+    return path
+
+def test_last_point_of_a_raw_file(tmp_path):
+    state = offset.last_point(raw_case(tmp_path, "offset_settled"))
     assert state == {"vdd_core": pytest.approx(1.08), "xcor.xlad_vc": pytest.approx(0.0477513249),
                      "xcor.xsa_tail": pytest.approx(0.741736)}
 
 
-@pytest.mark.parametrize("case", ["offset_settled_short.raw", "offset_settled_no_values.raw", "offset_core_flat.sp"])
-def test_garbled_raw_file_fails(case):
+@pytest.mark.parametrize("case", ["offset_settled_short", "offset_settled_no_values", "offset_core_flat.sp"])
+def test_garbled_raw_file_fails(tmp_path, case):
+    path = CASES / case if case.endswith(".sp") else raw_case(tmp_path, case)
     with pytest.raises(SimulationError):
-        offset.last_point(CASES / case)
+        offset.last_point(path)
 
 
 def test_nodes_that_only_sources_and_cal_ctrl_touch_get_no_initial_condition():
