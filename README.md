@@ -216,6 +216,13 @@ ss_cold, `make vc-step` compares the coarse trim step in calibration and in read
 the drawn core's wiring against its targets, and `make bench-time` sums the CPU-minutes of each
 bench from the last sign-off run's folders (every sign-off deck prints its ngspice CPU time).
 
+Input timing: A[5:0], CE, WE and DIN each pass an input latch that is open while PRE_N is low and
+closes only when PRE_N rises, some time after CLK rises (`doc/calibration.rst`, section 2, gives
+that delay at each corner). Change these inputs on the falling edge of CLK and hold them until
+CLK next falls, as every bench of the project does. An input launched by a flip-flop on the rising
+edge of the slice's own CLK reaches a latch that is still open, in the cycle that has just
+started, and the slice then reads wrong data.
+
 ## 3. Tools
 
 The project needs these tools on the machine. None is fetched by the project.
